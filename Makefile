@@ -1,0 +1,50 @@
+# Virel build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/virel.toml
+SIGNOFF_JOBS ?= $(shell nproc)
+RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
+
+.PHONY: all rtl stimulus sizing unit-test test signoff calibration-nine crossings clean
+
+all: rtl
+	@for bench in function calibration; do \
+	  echo "== $$bench at tt"; \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+rtl: build/rtl/trim_sequencer.vvp
+
+build/rtl/trim_sequencer.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s trim_sequencer_cosim $(RTL)
+
+stimulus:
+	$(PYTHON) -m virel.stimulus --out tests/cases
+
+sizing:
+	$(PYTHON) -m virel.sizing --out build/sizing
+
+unit-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
+
+test: unit-test signoff
+
+calibration-nine: rtl
+	signoff sim $(CONFIG) calibration --corner tt --at votes=1
+
+clean:
+	rm -rf build
+
+# Crossings of the ranges, outside CI; the log is kept in build/crossings.log
+CROSSINGS := benches/crossings.toml
+crossings: rtl
+	@{ for corner in hot_res_high_tt hot_res_high_ff; do \
+	    signoff sim $(CROSSINGS) noise --corner $$corner; done; \
+	  signoff sim $(CROSSINGS) headroom --corner ss_cold --at vddd_offset=0.02; \
+	  for corner in hot_low_supply_ff cold_res_low_ss; do \
+	    signoff sim $(CROSSINGS) headroom --corner $$corner; \
+	    signoff sim $(CROSSINGS) settling --corner $$corner; done; } 2>&1 | tee build/crossings.log

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, and again later. Each finding below was worked by hand from the kit's model cards or read from the plan, then entered here with the test or run that now covers it. Where that test is not built yet, the part that will carry it is named, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Each comparison carries the noise of the sense loads, the two units and the preamplifier over about 40 MHz (0.07 to 0.10% of unit current at ff_hot). A noiseless transient cannot see it, yet 12 to 37% of arrays would then hold an entry over 0.5%.
+     - serious
+     - Source degeneration in every unit, and each bit decided by the majority of nine comparisons in production (``cal_votes`` high).
+     - The ``decision_noise`` bench prints the noise per comparison as a .noise estimate, held by the project's own row at 0.07%. The nine-vote trim is the make target ``calibration-nine``. The model's use of the figure and the logic bench's voting checks come with the model and the logic bench, which are pending.
+   * - R2
+     - The noise budget used textbook channel noise and flicker exponent. With the kit's nfet_01v8 (tnoimod 1, exponent 0.84) and no degeneration the output reaches 37 uV at tt against 30 uV.
+     - serious
+     - A 17 kOhm res_high_po source resistor under M1 (gm·Rs about 3.5) and a ``vbn`` filter with R·C² of about 8e-15.
+     - The ``noise`` row at every corner in CI.
+   * - R3
+     - The load resistor noise was taken at the smallest load. R_L is largest at 85 C with high resistors, where the first budget gave 32 uV.
+     - serious
+     - The budget is worked at that crossing.
+     - The ``noise`` bench run outside CI at 85 C with high resistors, with tt devices at 1.80 V and ff devices at 1.89 V (24.3 uV both, schematic).
+   * - R4
+     - The headroom row read Vdsat from the array's own devices, which an extracted netlist renumbers, so the row would fail once the layout lands.
+     - serious
+     - Vds from node voltages, Vdsat from replica devices placed in the bench at the worst unit's voltages and current.
+     - The ``headroom`` row at ss_cold.
+   * - R5
+     - With 0.45% units the untrimmed INL is about 0.02 LSB, so a model that returns zero or the negated INL still passes 0.1 LSB.
+     - serious
+     - A stressed case with ``mismatch_factor`` raised twentyfold beside the nominal sample.
+     - The ``inl`` bench and the planted model fault, which come with the model (pending).
+   * - R6
+     - With vddd at 1.89 V and vdda at 1.71 V the switch margin at tt is -0.06 V.
+     - minor
+     - One rail on two pins, within 20 mV of each other.
+     - A headroom run with vddd 20 mV above vdda, outside CI (see the design notes for the figure once it is run).
+   * - R7
+     - The sequencer clocked at 100 MHz all the time adds about 0.5 mW that co-simulation does not show.
+     - minor
+     - The sequencer gates its own clock while idle. Its power is to come from the flow's power report.
+     - The ``flow`` bench (pending).
+   * - R8
+     - A reset during shift-out drops ``cal_busy`` and ``table_valid`` as the last bit does, so the front end could commit a mixed table.
+     - minor
+     - A one-cycle ``table_done`` after the last table bit, which reset never raises.
+     - The logic bench with a reset at bit 50 (pending).
+   * - R9
+     - The switch margin at ss rested on a 0.90 V switch threshold, where the kit gives 0.75 to 0.81 V.
+     - minor
+     - The headroom table is corrected, 50 mV is booked for switch threshold mismatch, and SP and SN are sized on the headroom bench.
+     - The ``headroom`` row at ss_cold.
+   * - R10
+     - With units near 0.2% sigma and a 0.75% trim step, a stuck ``cmp_out`` gives all-equal codes, so every entry equals its unit's own error and passes 0.5% in about two thirds of samples. A working loop mostly ends in codes 2 to 5, so the ±2.6% trim range is never shown on transistors.
+     - serious
+     - The calibration bench gives eight units known errors from about -2.8% to +2.8% with bench resistors at their sources, and a row of the project's own requires all eight codes in the table.
+     - The ``trim_codes`` row beside ``trim_error``, at every corner and on both samples.
+   * - R11
+     - Settling and unit sigma are required on the extracted array, but only a schematic configuration exists. An array that put 0.30 pF on each output would settle in 5.2 ns at ss and still pass on the schematic.
+     - serious
+     - The drawn unit array gets a configuration of kind analog with DRC, LVS, and the ``unit_sigma`` and ``settling`` rows on its extracted netlist at the same limits and corners.
+     - Comes with the unit array's layout (pending).

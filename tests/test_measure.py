@@ -1,0 +1,179 @@
+"""Tests of the bench measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from virel import measure, post
+
+
+# Fit error
+def test_code_error_known_bow():
+    codes = np.arange(33)
+    bow = (codes - 16.0) ** 2
+    bow = 0.1 * (bow - bow.mean()) / np.max(np.abs(bow - bow.mean()))
+    volts = 0.04 * (codes + bow) + 0.3
+    assert measure.code_error_lsb(codes, volts) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_code_error_ignores_gain_and_offset():
+    codes = np.arange(33)
+    assert measure.code_error_lsb(codes, 0.08 * codes - 1.0) == pytest.approx(0, abs=1e-9)
+
+
+def test_code_error_rejects_falling_output():
+    with pytest.raises(measure.MeasureError):
+        measure.code_error_lsb(np.arange(33), -0.04 * np.arange(33))
+
+
+def test_code_error_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.code_error_lsb([1, 2, 3], [0.1, math.nan, 0.3])
+    with pytest.raises(measure.MeasureError):
+        measure.code_error_lsb([1, 2], [0.1, 0.2])
+
+
+# Settling
+def _step(rising, delay=0.6e-9, tau=0.5e-9, size=1.28):
+    time = np.linspace(0, 40e-9, 40001)
+    start = 10e-9
+    moving = np.clip(time - start - delay, 0, None)
+    level = size * (1 - np.exp(-moving / tau))
+    return time, start, (level if rising else size - level), delay + tau * math.log(size / 1.28e-3)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settle_time_known_exponential(rising):
+    time, start, values, expected = _step(rising)
+    assert measure.settle_time(time, values, start, 39e-9, 1.28e-3) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settle_time_slower_pole_reads_longer():
+    time, start, values, expected = _step(True, tau=1e-9)
+    assert measure.settle_time(time, values, start, 39e-9, 1.28e-3) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settle_time_edge_after_step_fails():
+    time, start, values, _ = _step(True)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, values, 30e-9, 39e-9, 1.28e-3)
+
+
+def test_settle_time_window_outside_record_fails():
+    time, start, values, _ = _step(True)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, values, start, 50e-9, 1.28e-3)
+
+
+# Worst of several
+@pytest.mark.parametrize("values", [[20.1, 24.3], [24.3, 20.1]])
+def test_worst_max_either_order(values):
+    assert measure.worst(values, "max") == 24.3
+
+
+@pytest.mark.parametrize("values", [[84.4, 94.0, 158.0], [158.0, 94.0, 84.4], [94.0, 84.4, 158.0]])
+def test_worst_min_any_order(values):
+    assert measure.worst(values, "min") == 84.4
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], "max")
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, math.nan], "min")
+
+
+# Spread
+def test_sigma_over_mean_known():
+    assert measure.sigma_over_mean_pct([1.0, 2.0, 3.0]) == pytest.approx(50.0)
+
+
+def test_sigma_over_mean_rejects_single_value():
+    with pytest.raises(measure.MeasureError):
+        measure.sigma_over_mean_pct([1.0])
+
+
+# Table decoding
+def _table_waves(codes, period=10e-9):
+    bits = [(code >> shift) & 1 for code in codes for shift in (2, 1, 0)]
+    time = np.arange(0, (len(bits) + 4) * period, period / 20)
+    clock = np.where((time % period) < period / 2, 1.8, 0.0)
+    cycle = np.floor(time / period).astype(int) - 1
+    valid = np.where((cycle >= 0) & (cycle < len(bits)), 1.8, 0.0)
+    data = np.array([1.8 * bits[index] if 0 <= index < len(bits) else 0.0 for index in cycle])
+    # Shift the data just after each edge, as the sequencer's flip-flops do
+    delay = 2
+    return time, clock, np.roll(data, delay), np.roll(valid, delay)
+
+
+def test_decode_table_round_trip():
+    codes = [unit % 8 for unit in range(32)][::-1]
+    assert measure.decode_table(*_table_waves(codes), 0.9) == codes
+
+
+def test_decode_table_short_table_fails():
+    time, clock, data, valid = _table_waves(list(range(8)) * 4)
+    valid[len(time) // 2:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.decode_table(time, clock, data, valid, 0.9)
+
+
+# Trim error
+def test_trim_error_known_offset():
+    codes = [4] * 32
+    levels = np.full(32, 20.0)
+    levels[5] = 20.0 * 1.003
+    # Unit 5 is 0.3% above the others, so about 0.3% from the mean, and the flat table misses it
+    assert measure.trim_error_pct(codes, levels) == pytest.approx(0.3 * 31 / 32 / (1 + 0.003 / 32), rel=1e-3)
+
+
+def test_trim_error_sign_matters():
+    levels = np.full(32, 20.0)
+    levels[0], levels[1] = 20.0 * 1.0075, 20.0 * 0.9925
+    right = [4] * 32
+    right[0], right[1] = 5, 3
+    wrong = [4] * 32
+    wrong[0], wrong[1] = 3, 5
+    assert measure.trim_error_pct(right, levels) < 0.01
+    assert measure.trim_error_pct(wrong, levels) > 1.4
+
+
+def test_trim_error_rejects_bad_code():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_error_pct([8] + [4] * 31, np.full(32, 20.0))
+
+
+def test_codes_missing_counts():
+    assert measure.codes_missing(list(range(8)) * 4) == 0
+    assert measure.codes_missing([3, 4] * 16) == 6
+
+
+# Reading results
+def test_read_figures_last_value_and_missing():
+    text = "noise_code16_uv = 1.0\nnoise_code16_uv = 20.5\nnoise_code32_uv = 21.1\n"
+    assert measure.read_figures(text, ["noise_code16_uv", "noise_code32_uv"]) == [20.5, 21.1]
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(text, ["noise_code8_uv"])
+
+
+def test_read_figures_garbled_number_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures("margin_m1_mv = 12.x\n", ["margin_m1_mv"])
+
+
+def test_read_columns_garbled_file_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 1 0 2\n1e-9 1.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, 2)
+
+
+def test_post_noise_picks_worse_code(tmp_path):
+    (tmp_path / "run.log").write_text("noise_code16_uv = 22.0\nnoise_code32_uv = 19.0\n")
+    assert post.noise(tmp_path) == {"out_noise_uv": 22.0}
+
+
+def test_post_missing_run_fails(tmp_path, capsys):
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
