@@ -14,17 +14,17 @@ VCALVOTES cal_votes_src 0 {votes*vdd}
 RCALVOTES cal_votes_src cal_votes 1k
 .param votes=0
 
-* Give eight units known errors of about -2.8% to +2.8% so that the trim must use all
+* Give eight units known errors of about -2.5% to +2.5% at tt so that the trim must use all
 * eight codes. A resistor from vdda into a unit's source lowers its current, and one
 * from the source to ground raises it. Their true effect is read from the walk below.
-RERR3 vdda xcore.xarray.xu3.src 2.03Meg
-RERR7 vdda xcore.xarray.xu7.src 2.85Meg
-RERR11 vdda xcore.xarray.xu11.src 4.75Meg
-RERR15 vdda xcore.xarray.xu15.src 14.2Meg
-RERR19 xcore.xarray.xu19.src 0 3.3Meg
-RERR23 xcore.xarray.xu23.src 0 1.1Meg
-RERR27 xcore.xarray.xu27.src 0 663k
-RERR31 xcore.xarray.xu31.src 0 474k
+RERR3 vdda xcore.xarray.xu3.src 2.38Meg
+RERR7 vdda xcore.xarray.xu7.src 3.3Meg
+RERR11 vdda xcore.xarray.xu11.src 5.4Meg
+RERR15 vdda xcore.xarray.xu15.src 17Meg
+RERR19 xcore.xarray.xu19.src 0 4.1Meg
+RERR23 xcore.xarray.xu23.src 0 1.31Meg
+RERR27 xcore.xarray.xu27.src 0 800k
+RERR31 xcore.xarray.xu31.src 0 576k
 
 * After the table is out, steer each unit alone to outp for two cycles
 * (edges from 6.4 us) to read its settled level.

@@ -5,8 +5,8 @@
 XRSC vdda cal vss sky130_fd_pr__res_high_po w=2.85 l=174.1
 XRSR vdda ref vss sky130_fd_pr__res_high_po w=2.85 l=174.1
 
-* input pair, WL=20 for 1.1 mV offset sigma at a sense pole near 30 MHz;
-* gm/ID about 18 at 20 uA
+* input pair, WL=20 for 1.1 mV offset sigma; a larger pair slows the cal
+* sense pole (near 30 MHz); gm/ID about 18 at 20 uA
 XM1 d1 ref src vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2 d2 cal src vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -24,7 +24,7 @@ XRL2 vdda pre_p vss sky130_fd_pr__res_high_po w=0.69 l=60.4
 XCL1 pre_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCL2 pre_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* tail, 40 uA as twice its own diode; gm/ID about 14 for ss_cold headroom
+* tail, 40 uA as twice its own diode; Vdsat about 0.12 V for ss_cold headroom
 XMD ipre ipre vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMT0 tail ipre vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMT1 tail ipre vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,13 +1,15 @@
 * Trim current DAC
 
-* One 150 nA sink: four W=1.5 L=20 segments in series act as one L=80 device.
-* At gm/ID about 7 its current sigma is near 0.3%, which holds the worst
-* threshold (seven units against four, over the diode's eight) near 1.9 nA.
+* One 150 nA sink: six W=1.5 L=20 segments in series act as one L=120 device.
+* Its current sigma is near 0.17%, which holds the worst threshold (seven
+* units against four, over the diode's eight) near 0.9 nA.
 .subckt trim_unit vss bias drain
 XS0 drain bias seg1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XS1 seg1 bias seg2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XS2 seg2 bias seg3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XS3 seg3 bias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS3 seg3 bias seg4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS4 seg4 bias seg5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS5 seg5 bias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends trim_unit
 
 * Steer a sink between its output and vdda. Both switches stay saturated with
