@@ -5,7 +5,7 @@ CONFIG := signoff/virel.toml
 SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
-.PHONY: all rtl stimulus sizing unit-test test signoff calibration-nine crossings clean
+.PHONY: all rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine crossings clean
 
 all: rtl
 	@for bench in function calibration; do \
@@ -18,6 +18,20 @@ rtl: build/rtl/trim_sequencer.vvp
 build/rtl/trim_sequencer.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s trim_sequencer_cosim $(RTL)
+
+logic-test: build/rtl/logic_test.vvp
+	vvp -n $<
+
+build/rtl/logic_test.vvp: benches/logic_test.sv rtl/trim_sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s logic_test $^
+
+reset-test: build/rtl/reset_test.vvp
+	vvp -n $<
+
+build/rtl/reset_test.vvp: benches/reset_test.sv rtl/trim_sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s reset_test $^
 
 stimulus:
 	$(PYTHON) -m virel.stimulus --out tests/cases

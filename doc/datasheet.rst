@@ -63,7 +63,27 @@ Ports
 Performance
 -----------
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 100 MHz, selects latched on the rising edge
+   * - Full scale
+     - 640 uA, 20 uA a unit
+   * - Load
+     - 1 kOhm inside the macro and 0.3 pF outside, each side
+   * - Bias
+     - 20 uA into ``ibias``
+   * - Trim step and range
+     - 0.75% of a unit current, codes 0 to 7 for -2.625% to +2.625%
+
+The figures measured under these conditions (settling, noise, headroom, sample error, power, unit sigma and trim error, each with its corner and the run that made it) are in the results table of the project's README. All of them come from the schematic, because the array is not drawn yet.
 
 Plots
 -----

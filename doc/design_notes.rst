@@ -18,6 +18,43 @@ Unit array and bias
 
 **Output capacitance over budget.** With 100 fF of estimated wire, ``outp`` carried 0.21 pF internally against the 0.15 pF of the settling budget. The wire estimate was cut to 50 fF (about 300 um of bus), which gives 0.158 pF. The estimate must be checked against the drawn array.
 
+Switch driver
+-------------
+
+**The clock never started at ss_cold.** The enable latch of the clock gate could not be written, because its 0.42 um transmission gate lost to the 0.42/1 keeper with the slow cold PMOS. The gate is now 0.84 um with a keeper 2 um long, and each master latch has a 0.6 um gate with a keeper NMOS 1.5 um long. Both write at ss, -40 C and 1.6 V.
+
+**A slow direction and a low crossing.** With a single-ended slave the falling change was 165 ps slower and the gates crossed at 1.09 V at tt, because the node rose through the pass gate and one more inverter. The slave is now written from both sides through NMOS gates, which gives 0.31 ns both ways and a crossing near 1.55 V.
+
+**The edge aligner slowed the critical edge.** Cross-coupled inverters between the true and inverted clock lines fought the rising clock. They were removed, since only the master's NMOS uses the inverted line, which saved 17 ps and 6% of the driver power.
+
+**A bench check that could not fail.** In ngspice control code, ``{$&k}`` inside ``foreach`` kept its braces in the node name, so every comparison was false and the capture check passed with a dead clock. The bench uses ``set idx = "$&k"`` and ``$idx``, and ``gt`` and ``lt`` in place of ``>`` and ``<``, which ``let`` takes for redirection. A run with ``clk_en`` held high now reports 95 hold errors, as it must.
+
+Trim DAC and comparator
+-----------------------
+
+**Latch memory.** The SR latch read the StrongARM's inner nodes directly, so their load depended on the last decision, and two half-step decisions went wrong. Inverters now buffer the inner nodes ahead of a NOR latch, and a decision of +0.1 mV right after one of -100 mV resolves correctly.
+
+**The latch lost its input gain.** A strong clocked tail (W=2, L=0.15) emptied the pair's drains in under 250 ps, before the input could build a difference. A weak tail (W=0.5, L=0.3) fixed it.
+
+**Kickback on the preamplifier.** The latch kicked the preamplifier outputs by ±170 mV, which did not recover within half a period, and the sense nodes rippled by 0.5 mV. Cascodes with their gates at ``vdda``, 75 fF on each output with a 40 uA tail, and a smaller latch pair bring the sense ripple below 1.3 nA peak to peak.
+
+**Trim DAC ratio error.** The diode and the sinks sat at different drain voltages, which gave a +0.38% error at ff_hot (2.24 nA at code 0). Low-Vt cascodes on each sink group, biased from the diode node, bring it to 0.46 nA.
+
+**Stacked segments match worse than estimated.** The drain-side segment of a stack carries about 44% of its threshold sensitivity, so four segments gave 1.9 nA of threshold sigma against the 1.3 nA estimated. Six segments give 0.85 nA.
+
+**Slow sense settling.** With a preamplifier pair of W=30 the sense node took 36 ns to settle, because the pole of the cal bus is slow. W=20 brings it to 23 to 27 ns, at a pair offset near 1.1 mV.
+
+Whole macro
+-----------
+
+**A dead trim loop could pass.** With units near 0.2% sigma a stuck comparator would still give entries within 0.5%, and a working loop used only codes 2 to 5, so the trim range was never shown. The calibration bench now gives units known errors by bench sources at their sources, and the ``trim_codes`` row requires all eight codes. Three layouts of the errors were run at tt, ss_cold and ff_hot with two samples each:
+
+- Eight units given about ±2.8% by resistors missed ``trim_error`` at tt sample 1 (1.03%). That sample's reference unit and comparator offset put the thresholds about 0.85% high, so the -2.9% unit fell below code 0. Resistors also gave errors that moved with the corner (+2.2% at ff_hot where tt had +3.0%).
+- Eight units given about ±2.7% by current sources met ``trim_error`` (0.45% at worst) but missed ``trim_codes`` on sample 2 at every corner. Eight points spaced about one step apart leave a code empty as soon as the offset moves the thresholds between them.
+- Sixteen units given -2.7% to +2.7% in steps of 0.36% by current sources put at least two units in every inner code whatever the offset up to about 0.4%, and met both rows on every run (``trim_error`` 0.49% at worst, at tt sample 1).
+
+The margin left to ``trim_error`` is small, because the comparator offset (0.32% sigma at tt from the preamplifier pair and the latch) and the reference unit's own error (0.2%) move the whole trim range, while the extreme units sit 0.4% inside its ends.
+
 Co-simulation and run time
 --------------------------
 

@@ -21,7 +21,32 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, sized from th
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/virel.toml` as CI runs it, with the mismatch samples that each row names. The worst value over the samples is given where a row has samples. Rows marked as open stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Unit-current sigma before trim (`array_dc`, 10 samples) | ≤ 1 % | 0.255 % | | | met |
+| Trim entry error after trim (`calibration`, 2 samples) | ≤ 0.5 % | 0.492 % | 0.476 % | 0.439 % | met |
+| Trim codes never used, 16 units given known errors (`calibration`, 2 samples) | 0 | 0 | 0 | 0 | met |
+| Settling to 0.1% after a full-scale step (`settling`) | ≤ 5 ns | 3.56 ns | 4.09 ns | 3.09 ns | met |
+| Output noise, 10 kHz to 6.25 MHz, .noise estimate (`noise`) | ≤ 30 uV | 20.7 uV | 19.4 uV | 21.1 uV | met |
+| Saturation margin at full scale (`headroom`) | ≥ 0 mV | | 84.4 mV | | met |
+| Largest sample error after gain and offset (`function`) | ≤ 0.1 LSB | 0.00014 | 0.0010 | 0.00023 | met |
+| Supply power, -6 dBFS stream at 100 MS/s (`function`) | ≤ 3.5 mW | 1.63 mW | | | met |
+| Comparator noise per comparison, .noise estimate (`decision_noise`, own row) | ≤ 0.07 % | 0.072 % | 0.054 % | 0.096 % | open |
+| Wrong decisions one trim step from a threshold (`comparator`, own row) | 0 | 0 | 0 | 0 | met |
+| Trim threshold error (`comparator`, own row) | ≤ 2.25 nA | 0.44 nA | 0.55 nA | 0.46 nA | met |
+| Clock pin to switch crossing (`driver`, own row) | ≤ 0.6 ns | 0.31 ns | 0.40 ns | 0.25 ns | met |
+| Driver outputs lost with the driver clock gated (`driver`, own row) | 0 | 0 | 0 | 0 | met |
+| Model SNDR at -6 dBFS, and its stretch row | ≥ 72 dB, ≥ 75 dB | | | | open, the model is not built yet |
+| Model INL against a DC sweep | ≤ 0.1 LSB | | | | open, comes with the model |
+| Failed checks of the sequencer testbench (`logic`, Icarus) | 0 | 0 | | | met |
+| Outputs unknown after reset (`reset`, Icarus) | 0 | 0 | | | met |
+| Sequencer through the stock OpenROAD flow (routing, setup and hold slack) | | | | | open, not built yet |
+
+Outside CI, `make crossings` ran the block benches at crossings of the ranges (schematic). The noise is 24.3 uV at 85 C with high resistors, with tt devices at 1.80 V and with ff devices at 1.89 V. The headroom is 84.9 mV at ss_cold with `vddd` 20 mV above `vdda`, and 108 mV with ss devices, low resistors and -40 C. With ff devices, 1.71 V, 85 C and high resistors the switches enter triode at full scale (-27 mV), as the plan allows, and settling takes 5.24 ns, which misses 5 ns and stands in `signoff/pending`.
+
+The calibration bench is the longest run: the whole macro (about 1,380 MOSFETs) with the sequencer in Icarus, over 7.05 us of transient. Six runs at once on 8 cores took 11.4 to 13.6 minutes each, about as many CPU-minutes, which is over the plan's budget of 10 CPU-minutes a run. CI_TIME
 
 ## Setting up and running
 
