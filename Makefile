@@ -5,13 +5,20 @@ CONFIG := signoff/virel.toml
 SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
-.PHONY: all rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine crossings clean
+.PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine crossings clean
 
-all: rtl
+all: deps rtl
 	@for bench in function calibration; do \
 	  echo "== $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+deps: build/.deps
+
+build/.deps:
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q numpy pytest
+	@touch $@
 
 rtl: build/rtl/trim_sequencer.vvp
 
@@ -39,7 +46,7 @@ stimulus:
 sizing:
 	$(PYTHON) -m virel.sizing --out build/sizing
 
-unit-test:
+unit-test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

@@ -6,7 +6,7 @@ Each entry is a design failure met while building Virel, with its cause and the 
 Unit array and bias
 -------------------
 
-**M1 headroom at ss_cold.** The first cascode bias left M1 only 17 mV above Vdsat at full scale. The kit gives M1 a Vdsat of 0.17 V at tt and 0.14 V at ss at gm/ID 10, not the 0.11 V of the plan. The ``vbc`` diode was lengthened from 4 um to 7 um and the switches were widened from 2 um to 4 um, which moves margin from SP to M2. The margins are now 84, 94 and 158 mV (M1, M2, SP) at ss_cold.
+**M1 headroom at ss_cold.** The first cascode bias left M1 only 17 mV above Vdsat at full scale. The kit gives M1 a Vdsat of 0.17 V at tt and 0.14 V at ss at gm/ID 10, not the 0.11 V of the Virel architecture (Budgets, headroom). The ``vbc`` diode was lengthened from 4 um to 7 um and the switches were widened from 2 um to 4 um, which moves margin from SP to M2. The margins are now 84, 94 and 158 mV (M1, M2, SP) at ss_cold.
 
 **PMOS mirror headroom.** The standard pfet_01v8 has a threshold of about 1.0 V, and 1.15 V cold. At 1.71 V that puts the mirror gate near 0.5 V, below what the degenerated feeder needs (0.39 V of source plus Vdsat). The mirror uses pfet_01v8_lvt.
 
@@ -47,13 +47,16 @@ Trim DAC and comparator
 Whole macro
 -----------
 
-**A dead trim loop could pass.** With units near 0.2% sigma a stuck comparator would still give entries within 0.5%, and a working loop used only codes 2 to 5, so the trim range was never shown. The calibration bench now gives units known errors by bench sources at their sources, and the ``trim_codes`` row requires all eight codes. Three layouts of the errors were run at tt, ss_cold and ff_hot with two samples each:
+**A dead trim loop could pass.** With units near 0.2% sigma a stuck comparator would still give entries within 0.5%, and a working loop used only codes 2 to 5, so the trim range was never shown. The calibration bench now gives units known errors by bench sources at their sources, and the ``trim_codes`` row requires all eight codes. Four layouts of the errors were run, each with two samples:
 
-- Eight units given about ±2.8% by resistors missed ``trim_error`` at tt sample 1 (1.03%). That sample's reference unit and comparator offset put the thresholds about 0.85% high, so the -2.9% unit fell below code 0. Resistors also gave errors that moved with the corner (+2.2% at ff_hot where tt had +3.0%).
-- Eight units given about ±2.7% by current sources met ``trim_error`` (0.45% at worst) but missed ``trim_codes`` on sample 2 at every corner. Eight points spaced about one step apart leave a code empty as soon as the offset moves the thresholds between them.
-- Sixteen units given -2.7% to +2.7% in steps of 0.36% by current sources put at least two units in every inner code whatever the offset up to about 0.4%, and met both rows on every run (``trim_error`` 0.49% at worst, at tt sample 1).
+- Eight units given about ±2.8% by resistors, at tt, while the trim sinks still had four segments, missed ``trim_error`` at sample 1 (1.03%). That sample's reference unit and comparator offset put the thresholds about 0.85% high, so the -2.9% unit fell below code 0.
+- Eight units given about ±2.5% by resistors, at ss_cold and ff_hot, met ``trim_error`` (0.48% at worst) but left codes empty, partly because the resistors' effect shrank to +2.2% at ff_hot.
+- Eight units given about ±2.7% by current sources, at all three corners, met ``trim_error`` (0.45% at worst) but missed ``trim_codes`` on sample 2 at every corner. Eight points spaced about one step apart leave a code empty as soon as the offset moves the thresholds between them.
+- Sixteen units given -2.7% to +2.7% in steps of 0.36% by current sources put at least two units in every inner code for any offset up to about 0.4%, and met both rows on every run (``trim_error`` 0.49% at worst, at tt sample 1).
 
 The margin left to ``trim_error`` is small, because the comparator offset (0.32% sigma at tt from the preamplifier pair and the latch) and the reference unit's own error (0.2%) move the whole trim range, while the extreme units sit 0.4% inside its ends.
+
+**Settling at the hot, low-supply crossing.** With ff devices, 1.71 V, 85 C and high resistors, ``make crossings`` gives 5.24 ns of settling against 5 ns, while the three corners of CI give 3.1 to 4.1 ns. The loads are largest there (about 1.17 kOhm), and the switches enter triode at full scale (-27 mV of margin), which the Virel architecture (Budgets, headroom) allows. No fix has been made yet, so the case stands in ``signoff/pending``.
 
 Co-simulation and run time
 --------------------------

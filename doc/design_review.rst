@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and again later. Each finding below was worked by hand from the kit's model cards or read from the plan, then entered here with the test or run that now covers it. Where that test is not built yet, the part that will carry it is named, and the item stands in ``signoff/pending``.
+The Virel architecture was reviewed against the Virel specification before design work, and again later. Each finding below was worked by hand from the kit's model cards or read from the architecture, then entered here with the test or run that now covers it. Where that test is not built yet, the part that will carry it is named, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work, and again la
      - Each comparison carries the noise of the sense loads, the two units and the preamplifier over about 40 MHz (0.07 to 0.10% of unit current at ff_hot). A noiseless transient cannot see it, yet 12 to 37% of arrays would then hold an entry over 0.5%.
      - serious
      - Source degeneration in every unit, and each bit decided by the majority of nine comparisons in production (``cal_votes`` high).
-     - The ``decision_noise`` bench prints the noise per comparison as a .noise estimate, held by the project's own row at 0.07%. The nine-vote trim is the make target ``calibration-nine``. The model's use of the figure and the logic bench's voting checks come with the model and the logic bench, which are pending.
+     - The ``decision_noise`` bench prints the noise per comparison as a .noise estimate, held by the project's own row at 0.07%. It reads 0.054% at ss_cold, 0.072% at tt and 0.096% at ff_hot, so the row stands in ``signoff/pending``. The logic bench checks a nine-vote trim with four wrong votes in every bit. The nine-vote trim on transistors is the make target ``calibration-nine``, not run yet, and the model's use of the figure comes with the model (pending).
    * - R2
      - The noise budget used textbook channel noise and flicker exponent. With the kit's nfet_01v8 (tnoimod 1, exponent 0.84) and no degeneration the output reaches 37 uV at tt against 30 uV.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed against the specification before design work, and again la
      - The load resistor noise was taken at the smallest load. R_L is largest at 85 C with high resistors, where the first budget gave 32 uV.
      - serious
      - The budget is worked at that crossing.
-     - The ``noise`` bench run outside CI at 85 C with high resistors, with tt devices at 1.80 V and ff devices at 1.89 V (24.3 uV both, schematic).
+     - ``make crossings`` runs the ``noise`` bench at 85 C with high resistors, with tt devices at 1.80 V and ff devices at 1.89 V (24.3 uV both, schematic).
    * - R4
      - The headroom row read Vdsat from the array's own devices, which an extracted netlist renumbers, so the row would fail once the layout lands.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed against the specification before design work, and again la
      - With vddd at 1.89 V and vdda at 1.71 V the switch margin at tt is -0.06 V.
      - minor
      - One rail on two pins, within 20 mV of each other.
-     - A headroom run with vddd 20 mV above vdda, outside CI (see the design notes for the figure once it is run).
+     - ``make crossings`` runs the ``headroom`` bench at ss_cold with ``vddd`` 20 mV above ``vdda`` (84.9 mV, schematic).
    * - R7
      - The sequencer clocked at 100 MHz all the time adds about 0.5 mW that co-simulation does not show.
      - minor
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before design work, and again la
      - A reset during shift-out drops ``cal_busy`` and ``table_valid`` as the last bit does, so the front end could commit a mixed table.
      - minor
      - A one-cycle ``table_done`` after the last table bit, which reset never raises.
-     - The logic bench with a reset at bit 50 (pending).
+     - The ``logic`` bench resets the sequencer at bit 50 of the shift-out and checks that ``table_done`` stays low.
    * - R9
      - The switch margin at ss rested on a 0.90 V switch threshold, where the kit gives 0.75 to 0.81 V.
      - minor

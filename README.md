@@ -44,9 +44,11 @@ Every figure below is from the schematic (no layout is drawn yet), made by `sign
 | Outputs unknown after reset (`reset`, Icarus) | 0 | 0 | | | met |
 | Sequencer through the stock OpenROAD flow (routing, setup and hold slack) | | | | | open, not built yet |
 
-Outside CI, `make crossings` ran the block benches at crossings of the ranges (schematic). The noise is 24.3 uV at 85 C with high resistors, with tt devices at 1.80 V and with ff devices at 1.89 V. The headroom is 84.9 mV at ss_cold with `vddd` 20 mV above `vdda`, and 108 mV with ss devices, low resistors and -40 C. With ff devices, 1.71 V, 85 C and high resistors the switches enter triode at full scale (-27 mV), as the plan allows, and settling takes 5.24 ns, which misses 5 ns and stands in `signoff/pending`.
+Outside CI, `make crossings` ran the block benches at crossings of the ranges (schematic). The noise is 24.3 uV at 85 C with high resistors, with tt devices at 1.80 V and with ff devices at 1.89 V. The headroom is 84.9 mV at ss_cold with `vddd` 20 mV above `vdda`, and 108 mV with ss devices, low resistors and -40 C. With ff devices, 1.71 V, 85 C and high resistors the switches enter triode at full scale (-27 mV), which the Virel architecture (Budgets, headroom) allows, and settling takes 5.24 ns, which misses 5 ns and stands in `signoff/pending`.
 
-The calibration bench is the longest run: the whole macro (about 1,380 MOSFETs) with the sequencer in Icarus, over 7.05 us of transient. Six runs at once on 8 cores took 11.4 to 13.6 minutes each, about as many CPU-minutes, which is over the plan's budget of 10 CPU-minutes a run. CI_TIME
+The calibration bench is the longest run: the whole macro (about 1,380 MOSFETs) with the sequencer in Icarus, over 7.05 us of transient. Six runs at once on 8 cores took 11.4 to 13.6 minutes each, about as many CPU-minutes, which is over the 10 CPU-minutes a run that the Virel architecture (Budgets, CI time) allows.
+
+`.ci/run` in a fresh clone on this 8-core machine took 707 s of wall time, of which `signoff run` took 705 s. Its verdict was `SIGNOFF OPEN`: every row is met or stands in `signoff/pending`.
 
 ## Setting up and running
 
@@ -56,11 +58,11 @@ Two commands set up and check a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for co-simulation, runs the function and calibration benches at tt and prints their figures |
-| `make test` | runs the unit tests of the measurements and the stimulus, then `signoff run signoff/virel.toml` on every row at every corner (this is what `.ci/run` calls) |
+| `make` | installs the Python packages that it needs, builds the sequencer for co-simulation, runs the function and calibration benches at tt and prints their figures |
+| `make test` | installs the same packages, runs the unit tests of the measurements and the stimulus, then `signoff run signoff/virel.toml` on every row at every corner (this is what `.ci/run` calls) |
 
 Other targets are `make sizing` (device tables), `make stimulus` (regenerates the committed code stream in `tests/cases/`), `make crossings` (the block benches at crossings of the specification's ranges, outside CI) and `make calibration-nine` (one trim with nine votes a bit at tt).
 
 ## Open items
 
-Every limit that is not met yet, and every part that is not built yet, is listed with its reason in `signoff/pending`, which `signoff run` prints. The design notes are in `doc/design_notes.rst`, the review of the plan in `doc/design_review.rst` and the datasheet in `doc/datasheet.rst`.
+Every limit that is not met yet, and every part that is not built yet, is listed with its reason in `signoff/pending`, which `signoff run` prints. The design notes are in `doc/design_notes.rst`, the review of the architecture in `doc/design_review.rst` and the datasheet in `doc/datasheet.rst`.
