@@ -29,16 +29,16 @@ build/rtl/trim_sequencer.vvp: $(RTL)
 logic-test: build/rtl/logic_test.vvp
 	vvp -n $<
 
-build/rtl/logic_test.vvp: benches/logic_test.sv rtl/trim_sequencer.sv
+build/rtl/logic_test.vvp: benches/logic_test.sv rtl/trim_sequencer.sv benches/sequencer_harness.svh
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s logic_test $^
+	iverilog -g2012 -I benches -o $@ -s logic_test $(filter %.sv,$^)
 
 reset-test: build/rtl/reset_test.vvp
 	vvp -n $<
 
-build/rtl/reset_test.vvp: benches/reset_test.sv rtl/trim_sequencer.sv
+build/rtl/reset_test.vvp: benches/reset_test.sv rtl/trim_sequencer.sv benches/sequencer_harness.svh
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s reset_test $^
+	iverilog -g2012 -I benches -o $@ -s reset_test $(filter %.sv,$^)
 
 stimulus:
 	$(PYTHON) -m virel.stimulus --out tests/cases

@@ -4,23 +4,12 @@
 
 module logic_test;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        cal_start = 1'b0;
-    logic        cal_votes = 1'b0;
-    logic        cmp_out = 1'b0;
-    logic [31:0] uut;
-    logic [2:0]  trim;
-    logic        cal_en, cmp_clk, clk_en, cal_busy, table_data, table_valid, table_done;
+    `include "sequencer_harness.svh"
 
     int failures = 0;
     int unit_error[32];     // unit error against the reference, in hundredths of a trim step
     int wrong_votes = 0;    // votes of each bit that the comparator model gets wrong
     int vote_index = 0;
-
-    trim_sequencer dut (.*);
-
-    always #5 clk = ~clk;
 
     task automatic fail(string what);
         failures++;
