@@ -103,7 +103,6 @@ let kickback_na = (kick_max - kick_min)/20k*1e9
 * window, so that the latch kickback on the sense nodes cancels.
 let threshold = vector(8)
 let k = 0
-let trim_error_na = 0
 dowhile k lt 8
   let tstart = 675n + 25n*k
   let tstop = 685n + 25n*k
@@ -111,15 +110,12 @@ dowhile k lt 8
   meas tran ical avg i(vmcal) from=$&tstart to=$&tstop
   let threshold[k] = iref - ical
   let deviation = abs(threshold[k] - (k - 4)*150n)*1e9
-  if deviation gt trim_error_na
-    let trim_error_na = deviation
-  end
+  echo "threshold_error_na_$&k = $&deviation"
   let k = k + 1
 end
 let trim_step_na = (threshold[5] - threshold[4])*1e9
 print decisions_wrong
 print trim_step_na
-print trim_error_na
 print settle_ns
 print kickback_na
 

@@ -366,7 +366,10 @@ let delay40 = cross40 - clk40
 let delay70 = cross70 - clk70
 compose delays values $&delay20 $&delay30 $&delay40 $&delay70
 compose levels values $&level20 $&level30 $&level40 $&level70
-let delay_ns = 1e9 * vecmax(delays)
+let edge_delay_ns_20 = 1e9 * delay20
+let edge_delay_ns_30 = 1e9 * delay30
+let edge_delay_ns_40 = 1e9 * delay40
+let edge_delay_ns_70 = 1e9 * delay70
 let crossing_v = vecmin(levels)
 
 * Park order: unit 5 parks at 50 ns and the reference at 40 ns. A measure that
@@ -459,7 +462,7 @@ setplot tran1
 let capture_errors = tran2.edges
 let hold_errors = tran2.errors
 let park_ok = tran2.parked and tran2.restored and (park_lead_ns gt 0) and (tran2.stray eq 0)
-print delay_ns
+print edge_delay_ns_20 edge_delay_ns_30 edge_delay_ns_40 edge_delay_ns_70
 print crossing_v
 print hold_errors
 print park_ok

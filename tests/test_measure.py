@@ -177,3 +177,16 @@ def test_post_noise_picks_worse_code(tmp_path):
 def test_post_missing_run_fails(tmp_path, capsys):
     assert post.main(["noise", "--dir", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [(0.31, 0.25, 0.40, 0.30), (0.40, 0.31, 0.30, 0.25)])
+def test_post_driver_takes_slowest_edge(tmp_path, order):
+    text = "".join(f"edge_delay_ns_{edge} = {value}\n" for edge, value in zip((20, 30, 40, 70), order))
+    (tmp_path / "run.log").write_text(text)
+    assert post.driver(tmp_path) == {"delay_ns": 0.40}
+
+
+def test_post_comparator_needs_every_threshold(tmp_path):
+    (tmp_path / "run.log").write_text("".join(f"threshold_error_na_{code} = 0.1\n" for code in range(7)))
+    with pytest.raises(measure.MeasureError):
+        post.comparator(tmp_path)

@@ -40,6 +40,18 @@ def headroom(folder):
     return {"sat_margin_mv": measure.worst(figures, "min")}
 
 
+def driver(folder):
+    """The slowest clock-to-crossing delay of the driver's edges."""
+    delays = measure.read_figures(_log(folder), [f"edge_delay_ns_{edge}" for edge in (20, 30, 40, 70)])
+    return {"delay_ns": measure.worst(delays, "max")}
+
+
+def comparator(folder):
+    """The largest deviation of a trim threshold from its ideal."""
+    errors = measure.read_figures(_log(folder), [f"threshold_error_na_{code}" for code in range(8)])
+    return {"trim_error_na": measure.worst(errors, "max")}
+
+
 def function(folder):
     """Largest sample error after gain and offset, and supply power, over the recorded samples."""
     (vdd,) = measure.read_figures(_log(folder), ["supply_v"])
@@ -77,8 +89,8 @@ def calibration(folder):
     return figures
 
 
-BENCHES = {"array_dc": array_dc, "noise": noise, "headroom": headroom, "function": function, "settling": settling,
-           "calibration": calibration}
+BENCHES = {"array_dc": array_dc, "noise": noise, "headroom": headroom, "driver": driver, "comparator": comparator,
+           "function": function, "settling": settling, "calibration": calibration}
 
 
 def main(argv=None):
