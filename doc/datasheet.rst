@@ -88,7 +88,7 @@ The figures measured under these conditions (settling, noise, headroom, sample e
 Plots
 -----
 
-Both plots were drawn by ``python3 -m virel.plots`` from the tt runs of ``signoff sim signoff/virel.toml function`` and ``settling`` on the schematic.
+Both plots were drawn by ``python3 -m virel.plots`` from the tt runs of the ``function`` and ``settling`` benches in ``signoff run signoff/virel.toml``, on the schematic.
 
 .. image:: function_tt.png
 

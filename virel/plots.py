@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure, post, stimulus
 
-RUNS = Path("build/signoff")
+RUNS = Path("build/signoff/virel/spec")
 
 
 def _figure():
@@ -35,7 +35,7 @@ def settling(folder, out):
 
 def function(folder, out):
     time, outp, outn, _, _ = measure.read_columns(folder / "function.dat", 4)
-    codes = np.loadtxt("tests/cases/function_stream.txt", usecols=1, dtype=int)
+    codes = np.loadtxt(post.STREAM, usecols=1, dtype=int)
     recorded = np.arange(stimulus.WARMUP, len(codes))
     instants = (stimulus.FIRST_EDGE_NS + recorded * stimulus.PERIOD_NS + post.SAMPLE_AT_NS) * 1e-9
     plt, figure, axes = _figure()
@@ -53,9 +53,11 @@ def function(folder, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
-    folder = Path(parser.parse_args().out)
+    parser.add_argument("--runs", default=RUNS, type=Path, help="the spec folder of a signoff run")
+    args = parser.parse_args()
+    folder = Path(args.out)
     for name, draw in (("settling", settling), ("function", function)):
-        run = RUNS / f"virel.sim.{name}/spec/{name}/tt"
+        run = args.runs / name / "tt"
         print(f"drawing {name} from {run}")
         draw(run, folder / f"{name}_tt.png")
 

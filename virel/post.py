@@ -12,6 +12,7 @@ from . import measure, stimulus
 SAMPLE_AT_NS = 9.5
 SETTLE_BAND_V = 1.28e-3
 WALK_READ_BEFORE_S = 1e-9
+STREAM = Path("tests/cases/function_stream.txt")
 
 
 def _log(folder):
@@ -56,7 +57,7 @@ def function(folder):
     """Largest sample error after gain and offset, and supply power, over the recorded samples."""
     (vdd,) = measure.read_figures(_log(folder), ["supply_v"])
     time, outp, outn, supply_a, supply_d = measure.read_columns(folder / "function.dat", 4)
-    codes = np.loadtxt(Path(os.environ.get("VIREL_STREAM", "tests/cases/function_stream.txt")), usecols=1, dtype=int)
+    codes = np.loadtxt(STREAM, usecols=1, dtype=int)
     recorded = np.arange(stimulus.WARMUP, len(codes))
     edges = (stimulus.FIRST_EDGE_NS + recorded * stimulus.PERIOD_NS) * 1e-9
     volts = measure.sample_at(time, outn - outp, edges + SAMPLE_AT_NS * 1e-9)
