@@ -16,7 +16,7 @@ The Virel architecture was reviewed against the Virel specification before desig
      - Each comparison carries the noise of the sense loads, the two units and the preamplifier over about 40 MHz (0.07 to 0.10% of unit current at ff_hot). A noiseless transient cannot see it, yet 12 to 37% of arrays would then hold an entry over 0.5%.
      - serious
      - Source degeneration in every unit, and each bit decided by the majority of nine comparisons in production (``cal_votes`` high).
-     - The ``decision_noise`` bench prints the noise per comparison as a .noise estimate, held by the project's own row at 0.07%. It reads 0.054% at ss_cold, 0.072% at tt and 0.096% at ff_hot, so the row stands in ``signoff/pending``. The logic bench checks a nine-vote trim with four wrong votes in every bit. The nine-vote trim on transistors is the make target ``calibration-nine``, not run yet, and the model's use of the figure comes with the model (pending).
+     - The ``decision_noise`` bench prints the noise per comparison as a .noise estimate, held by the project's own row at 0.07%. It reads 0.054% at ss_cold, 0.072% at tt and 0.096% at ff_hot, so the row stands in ``signoff/pending``. The logic bench checks a nine-vote trim with four wrong votes in every bit. The nine-vote trim on transistors is the make target ``calibration-nine``, run once at tt on two samples (entry error 0.460% and 0.392%, every code used, schematic). The model's use of the figure comes with the model (pending).
    * - R2
      - The noise budget used textbook channel noise and flicker exponent. With the kit's nfet_01v8 (tnoimod 1, exponent 0.84) and no degeneration the output reaches 37 uV at tt against 30 uV.
      - serious

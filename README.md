@@ -48,7 +48,7 @@ Outside CI, `make crossings` ran the block benches at crossings of the ranges (s
 
 The calibration bench is the longest run: the whole macro (about 1,380 MOSFETs) with the sequencer in Icarus, over 7.05 us of transient. Six runs at once on 8 cores took 11.4 to 13.6 minutes each, about as many CPU-minutes, which is over the 10 CPU-minutes a run that the Virel architecture (Budgets, CI time) allows.
 
-`.ci/run` in a fresh clone on this 8-core machine took 707 s of wall time, of which `signoff run` took 705 s. Its verdict was `SIGNOFF OPEN`: every row is met or stands in `signoff/pending`.
+`.ci/run` in a fresh clone on this 8-core machine took 707 s of wall time, of which `signoff run` took 705 s, and 962 s in a second clean run while a nine-vote trim shared two of the cores. Both verdicts were `SIGNOFF OPEN`: every row is met or stands in `signoff/pending`.
 
 ## Setting up and running
 
@@ -61,7 +61,7 @@ Two commands set up and check a fresh machine:
 | `make` | installs the Python packages that it needs, builds the sequencer for co-simulation, runs the function and calibration benches at tt and prints their figures |
 | `make test` | installs the same packages, runs the unit tests of the measurements and the stimulus, then `signoff run signoff/virel.toml` on every row at every corner (this is what `.ci/run` calls) |
 
-Other targets are `make sizing` (device tables), `make stimulus` (regenerates the committed code stream in `tests/cases/`), `make crossings` (the block benches at crossings of the specification's ranges, outside CI) and `make calibration-nine` (one trim with nine votes a bit at tt).
+Other targets are `make sizing` (device tables), `make stimulus` (regenerates the committed code stream in `tests/cases/`), `make crossings` (the block benches at crossings of the specification's ranges, outside CI) and `make calibration-nine` (one trim with nine votes a bit at tt, on both samples of the trim rows). Its only run so far met both trim rows on the schematic (entry error 0.460% and 0.392%, every code used) and took about 28 minutes a sample.
 
 ## Open items
 
