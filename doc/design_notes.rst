@@ -16,7 +16,7 @@ Unit array and bias
 
 **Noise frequency grid.** A decade grid of .noise stops at its last point below 6.25 MHz, which reads about 5% low in power. The noise bench integrates on a linear grid that ends exactly at 6.25 MHz.
 
-**Output capacitance over budget.** With 100 fF of estimated wire, ``outp`` carried 0.21 pF internally against the 0.15 pF of the settling budget. The wire estimate was cut to 50 fF (about 300 um of bus), which gives 0.158 pF. The estimate must be checked against the drawn array.
+**Output capacitance over budget.** With 100 fF of estimated wire, ``outp`` carried 0.21 pF internally against the 0.15 pF of the settling budget. The wire estimate was cut to 50 fF (about 300 um of bus), which gives 0.158 pF, and the straps of the output loads add 5 fF. The estimate must be checked against the drawn array.
 
 Switch driver
 -------------
@@ -56,7 +56,7 @@ Whole macro
 
 The margin left to ``trim_error`` is small, because the comparator offset (0.32% sigma at tt from the preamplifier pair and the latch) and the reference unit's own error (0.2%) move the whole trim range, while the extreme units sit 0.4% inside its ends.
 
-**Settling at the hot, low-supply crossing.** With ff devices, 1.71 V, 85 C and high resistors, ``make crossings`` gives 5.24 ns of settling against 5 ns, while the three corners of CI give 3.1 to 4.1 ns. The loads are largest there (about 1.17 kOhm), and the switches enter triode at full scale (-27 mV of margin), which the Virel architecture (Budgets, headroom) allows. No fix has been made yet, so the case stands in ``signoff/pending``.
+**Settling at the hot, low-supply crossing.** With ff devices, 1.71 V, 85 C and high resistors, ``make crossings`` gives 5.25 ns of settling against 5 ns, while the three corners of CI give 3.1 to 4.2 ns. The loads are largest there (about 1.17 kOhm), and the switches enter triode at full scale (-27 mV of margin), which the Virel architecture (Budgets, headroom) allows. No fix has been made yet, so the case stands in ``signoff/pending``.
 
 Co-simulation and run time
 --------------------------

@@ -28,7 +28,7 @@ Every figure below is from the schematic (no layout is drawn yet), made by `sign
 | Unit-current sigma before trim (`array_dc`, 10 samples) | ≤ 1 % | 0.255 % | | | met |
 | Trim entry error after trim (`calibration`, 2 samples) | ≤ 0.5 % | 0.492 % | 0.476 % | 0.439 % | met |
 | Trim codes never used, 16 units given known errors (`calibration`, 2 samples) | 0 | 0 | 0 | 0 | met |
-| Settling to 0.1% after a full-scale step (`settling`) | ≤ 5 ns | 3.56 ns | 4.09 ns | 3.09 ns | met |
+| Settling to 0.1% after a full-scale step (`settling`) | ≤ 5 ns | 3.60 ns | 4.13 ns | 3.12 ns | met |
 | Output noise, 10 kHz to 6.25 MHz, .noise estimate (`noise`) | ≤ 30 uV | 20.7 uV | 19.4 uV | 21.1 uV | met |
 | Saturation margin at full scale (`headroom`) | ≥ 0 mV | | 84.4 mV | | met |
 | Largest sample error after gain and offset (`function`) | ≤ 0.1 LSB | 0.00014 | 0.0010 | 0.00023 | met |
@@ -44,11 +44,11 @@ Every figure below is from the schematic (no layout is drawn yet), made by `sign
 | Outputs unknown after reset (`reset`, Icarus) | 0 | 0 | | | met |
 | Sequencer through the stock OpenROAD flow (routing, setup and hold slack) | | | | | open, not built yet |
 
-Outside CI, `make crossings` ran the block benches at crossings of the ranges (schematic). The noise is 24.3 uV at 85 C with high resistors, with tt devices at 1.80 V and with ff devices at 1.89 V. The headroom is 84.9 mV at ss_cold with `vddd` 20 mV above `vdda`, and 108 mV with ss devices, low resistors and -40 C. With ff devices, 1.71 V, 85 C and high resistors the switches enter triode at full scale (-27 mV), which the Virel architecture (Budgets, headroom) allows, and settling takes 5.24 ns, which misses 5 ns and stands in `signoff/pending`.
+Outside CI, `make crossings` ran the block benches at crossings of the ranges (schematic). The noise is 24.3 uV at 85 C with high resistors, with tt devices at 1.80 V and with ff devices at 1.89 V. The headroom is 84.9 mV at ss_cold with `vddd` 20 mV above `vdda`, and 108 mV with ss devices, low resistors and -40 C. With ff devices, 1.71 V, 85 C and high resistors the switches enter triode at full scale (-27 mV), which the Virel architecture (Budgets, headroom) allows, and settling takes 5.25 ns, which misses 5 ns and stands in `signoff/pending`.
 
 The calibration bench is the longest run: the whole macro (about 1,380 MOSFETs) with the sequencer in Icarus, over 7.05 us of transient. Six runs at once on 8 cores took 11.4 to 13.6 minutes each, about as many CPU-minutes, which is over the 10 CPU-minutes a run that the Virel architecture (Budgets, CI time) allows.
 
-`.ci/run` in a fresh clone on this 8-core machine took 707 s of wall time, of which `signoff run` took 705 s, and 962 s in a second clean run while a nine-vote trim shared two of the cores. Both verdicts were `SIGNOFF OPEN`: every row is met or stands in `signoff/pending`.
+The last clean run of `.ci/run`, in a fresh clone on this 8-core machine, took 962 s of wall time (900 s for the rows, 58 s for the planted faults) while `make crossings` ran beside it. An earlier clean run on an idle machine, before the planted faults were added, took 707 s. Both verdicts were `SIGNOFF OPEN`: every row is met or stands in `signoff/pending`.
 
 ## Setting up and running
 
