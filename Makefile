@@ -26,19 +26,12 @@ build/rtl/trim_sequencer.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s trim_sequencer_cosim $(RTL)
 
-logic-test: build/rtl/logic_test.vvp
+logic-test reset-test: %-test: build/rtl/%_test.vvp
 	vvp -n $<
 
-build/rtl/logic_test.vvp: benches/logic_test.sv rtl/trim_sequencer.sv benches/sequencer_harness.svh
+build/rtl/%_test.vvp: benches/%_test.sv rtl/trim_sequencer.sv benches/sequencer_harness.svh
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -I benches -o $@ -s logic_test $(filter %.sv,$^)
-
-reset-test: build/rtl/reset_test.vvp
-	vvp -n $<
-
-build/rtl/reset_test.vvp: benches/reset_test.sv rtl/trim_sequencer.sv benches/sequencer_harness.svh
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -I benches -o $@ -s reset_test $(filter %.sv,$^)
+	iverilog -g2012 -I benches -o $@ -s $*_test $(filter %.sv,$^)
 
 stimulus:
 	$(PYTHON) -m virel.stimulus --out tests/cases

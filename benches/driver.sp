@@ -364,7 +364,6 @@ let delay20 = cross20 - clk20
 let delay30 = cross30 - clk30
 let delay40 = cross40 - clk40
 let delay70 = cross70 - clk70
-compose delays values $&delay20 $&delay30 $&delay40 $&delay70
 compose levels values $&level20 $&level30 $&level40 $&level70
 let edge_delay_ns_20 = 1e9 * delay20
 let edge_delay_ns_30 = 1e9 * delay30

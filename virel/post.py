@@ -29,28 +29,28 @@ def array_dc(folder):
     return {"unit_sigma_pct": measure.sigma_over_mean_pct(drops)}
 
 
+def _worst_of(folder, names, pick):
+    return measure.worst(measure.read_figures(_log(folder), names), pick)
+
+
 def noise(folder):
     """The worse of codes 16 and 32."""
-    figures = measure.read_figures(_log(folder), ["noise_code16_uv", "noise_code32_uv"])
-    return {"out_noise_uv": measure.worst(figures, "max")}
+    return {"out_noise_uv": _worst_of(folder, ["noise_code16_uv", "noise_code32_uv"], "max")}
 
 
 def headroom(folder):
     """The least saturation margin of the output-path devices."""
-    figures = measure.read_figures(_log(folder), ["margin_m1_mv", "margin_m2_mv", "margin_sp_mv"])
-    return {"sat_margin_mv": measure.worst(figures, "min")}
+    return {"sat_margin_mv": _worst_of(folder, ["margin_m1_mv", "margin_m2_mv", "margin_sp_mv"], "min")}
 
 
 def driver(folder):
     """The slowest clock-to-crossing delay of the driver's edges."""
-    delays = measure.read_figures(_log(folder), [f"edge_delay_ns_{edge}" for edge in (20, 30, 40, 70)])
-    return {"delay_ns": measure.worst(delays, "max")}
+    return {"delay_ns": _worst_of(folder, [f"edge_delay_ns_{edge}" for edge in (20, 30, 40, 70)], "max")}
 
 
 def comparator(folder):
     """The largest deviation of a trim threshold from its ideal."""
-    errors = measure.read_figures(_log(folder), [f"threshold_error_na_{code}" for code in range(8)])
-    return {"trim_error_na": measure.worst(errors, "max")}
+    return {"trim_error_na": _worst_of(folder, [f"threshold_error_na_{code}" for code in range(8)], "max")}
 
 
 def function(folder):
