@@ -48,7 +48,7 @@ Outside CI, `make crossings` ran the block benches at crossings of the ranges (s
 
 The calibration bench is the longest run: the whole macro (about 1,380 MOSFETs) with the sequencer in Icarus, over 7.05 us of transient. Six runs at once on 8 cores took 11.4 to 13.6 minutes each, about as many CPU-minutes, which is over the 10 CPU-minutes a run that the Virel architecture (Budgets, CI time) allows.
 
-The last clean run of `.ci/run`, in a fresh clone on this 8-core machine, took 962 s of wall time (900 s for the rows, 58 s for the planted faults) while `make crossings` ran beside it. An earlier clean run on an idle machine, before the planted faults were added, took 707 s. Both verdicts were `SIGNOFF OPEN`: every row is met or stands in `signoff/pending`.
+The last clean run of `.ci/run`, in a fresh clone on this 8-core machine with nothing else running, took 867 s of wall time (817 s for the rows, 47 s for the planted faults), and its verdict was `SIGNOFF OPEN`: every row is met or stands in `signoff/pending`.
 
 ## Setting up and running
 
