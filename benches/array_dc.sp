@@ -2,6 +2,8 @@
 .include ../spice/unit_array.sp
 .include ../spice/bias_mirror.sp
 .include ../spice/output_load.sp
+.include ../spice/trim_dac.sp
+.include ../spice/preamp.sp
 
 * supplies
 VDDA vdda_pin 0 {vdd}
@@ -156,15 +158,12 @@ XARR vdda 0 vbn vbc outp outn cal ref gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp
 XBIAS vdda 0 ibias vbn vbc itrim ipre bias_mirror
 XLOAD vdda 0 outp outn output_load
 
-* sense loads of the preamplifier on cal and ref
-XRCAL vdda cal 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
-XRREF vdda ref 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
-
-* trim and preamplifier bias diodes
-VMT itrim itrim_diode 0
-VMP ipre ipre_diode 0
-XMDT itrim_diode itrim_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDP ipre_diode ipre_diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* trim DAC and preamplifier as outside calibration, with their sense loads on cal and ref
+RCALEN cal_en 0 200
+VMT itrim itrim_in 0
+VMP ipre ipre_in 0
+XTRIM vdda 0 itrim_in cal_en glo glo glo cal ref trim_dac
+XPRE vdda 0 ipre_in cal_en cal ref pre_p pre_n preamp
 
 * output pins
 CLOADP outp 0 0.3p
