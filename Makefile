@@ -5,7 +5,8 @@ CONFIG := signoff/virel.toml
 SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
-.PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine crossings clean
+.PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine crossings clean \
+	layout layout-picture
 
 all: deps rtl
 	@for bench in function calibration; do \
@@ -32,6 +33,20 @@ logic-test reset-test: %-test: build/rtl/%_test.vvp
 build/rtl/%_test.vvp: benches/%_test.sv rtl/trim_sequencer.sv benches/sequencer_harness.svh
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -I benches -o $@ -s $*_test $(filter %.sv,$^)
+
+layout: build/layout/unit_array.gds
+
+build/layout/unit_array.gds: layout/unit_array.py build/.layout-deps
+	$(PYTHON) layout/unit_array.py --out $@
+
+build/.layout-deps:
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q gdstk
+	@touch $@
+
+# The picture is committed; redraw it after a change to the layout
+layout-picture: build/layout/unit_array.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/unit_array_layout.png
 
 stimulus:
 	$(PYTHON) -m virel.stimulus --out tests/cases

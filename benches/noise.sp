@@ -178,7 +178,7 @@ print noise_code16_uv
 
 * report a few resistors, which must all show thermal noise
 let load_thermal_uv = 1e6 * onoise_total_r.xload.xrlp.rbody_thermal
-let source_thermal_uv = 1e6 * onoise_total_r.xarr.xu5.xrs.rbody_thermal
+let source_thermal_uv = 1e6 * onoise_total_r.xarr.xu5.xrs0.rbody_thermal
 print load_thermal_uv source_thermal_uv
 
 * integrate again at full scale

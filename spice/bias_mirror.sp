@@ -1,8 +1,12 @@
 * Bias mirror
 
 .subckt bias_mirror vdda vss ibias vbn vbc itrim ipre
-* reference diode, one unit with its cascode
-XRSB bsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=72.6
+* Reference diode, one unit with its cascode. Rs is split as in the unit, so
+* the extra heads keep the mirror ratio over temperature.
+XRSB0 bsrc bres1 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
+XRSB1 bres1 bres2 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
+XRSB2 bres2 bres3 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
+XRSB3 bres3 vss vss sky130_fd_pr__res_high_po w=1.41 l=17.245
 XMB1Q0 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMB1Q1 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMB1Q2 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38

@@ -1,8 +1,13 @@
 * Unit current array
 
 .subckt unit_cell vss vbn vbc outp outn cal gp gn gc
-* source resistor, 17 kOhm for gm*Rs about 3.5 and 0.2% sigma
-XRS src vss vss sky130_fd_pr__res_high_po w=1.41 l=72.6
+* Source resistor, 17 kOhm for gm*Rs about 3.5 and 0.2% sigma, in four segments
+* for the common centroid. The model adds a head to every segment, so each is
+* 17.245 rather than 72.6/4 long: the four sum to the one l=72.6 resistor at tt, 27 C.
+XRS0 src n1 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
+XRS1 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
+XRS2 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
+XRS3 n3 vss vss sky130_fd_pr__res_high_po w=1.41 l=17.245
 
 * current source in four quarters for the common centroid, gm/ID about 10
 XM1Q0 mid vbn src vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
@@ -18,10 +23,6 @@ XM2 com vbc mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16
 XSP outp gp com vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSN outn gn com vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSC cal gc com vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads
-CWCOM com vss 4f
-CWMID mid vss 2f
 .ends unit_cell
 
 * Every terminal of a dummy is on vss. Only one dummy a side is kept here, and the
@@ -87,12 +88,4 @@ XD0 vss unit_dummy
 XD1 vss unit_dummy
 XD2 vss unit_dummy
 XD3 vss unit_dummy
-
-* estimated wire loads
-CWOUTP outp vss 50f
-CWOUTN outn vss 50f
-CWCAL cal vss 60f
-CWREF ref vss 20f
-CWVBN vbn vss 120f
-CWVBC vbc vss 120f
 .ends unit_array

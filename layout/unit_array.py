@@ -1,0 +1,535 @@
+#!/usr/bin/env python3
+# Unit array layout
+
+import argparse
+import sys
+from pathlib import Path
+
+# Device sizes. M2 and the switches may still change, and the switch row
+# takes any width up to FINGER_MAX in one finger, wider ones in more rows.
+M1_W = 3.4
+M1_L = 2.9
+RS_W = 1.41
+RS_L = 17.245
+M2_W = 8.0
+M2_L = 0.5
+SWITCH_W = 4.0
+SWITCH_L = 0.15
+FINGER_MAX = 4.2
+
+POSITIONS = 33
+REFERENCE = 16
+ROWS = 4
+
+# Pitches in um
+COLUMN = 7.5
+CHANNEL = 2.2
+HEAD = 2.08
+ROW = CHANNEL + RS_L + 2 * HEAD
+MARGIN = 4.5
+
+# Lanes of every column: the nets of the position in rows 0 and 2 (a) and of
+# the position in rows 1 and 3 (b)
+LANE_X = [0.45 + 0.95 * k for k in range(8)]
+MID_B, SRC_A, SRC_B, MID_A, N1_A, N2_A, N3_B, N2_B = range(8)
+
+# Channel tracks: width and pitch
+MID_TRACK = (0.4, 0.8)
+SRC_TRACK = (0.6, 1.0)
+N2_TRACK = (1.0, 1.4)
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "rpm": (86, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+
+def unit_name(position):
+    """Schematic name of the unit at a position: u0 to u31, or ur for the reference."""
+    if position == REFERENCE:
+        return "ur"
+    return f"u{position if position < REFERENCE else position - 1}"
+
+
+def placement(position):
+    """Slots (row, column) of a position's M1 quarters, and of its Rs segments in series order from src."""
+    near, far = position, POSITIONS - 1 - position
+    slots = [(0, near), (1, far), (2, near), (3, far)]
+    return {"quarters": slots, "segments": [slots[0], slots[2], slots[3], slots[1]]}
+
+
+def placement_table():
+    return {position: placement(position) for position in range(POSITIONS)}
+
+
+def slot_centre(row, column):
+    return column * COLUMN, -row * ROW
+
+
+def centroid_errors(table, gradient):
+    """Mean of a gradient over each position's quarters and segments, less its mean over the whole grid."""
+    grid = [slot_centre(row, column) for row in range(ROWS) for column in range(POSITIONS)]
+    centre = sum(gradient(x, y) for x, y in grid) / len(grid)
+    errors = {}
+    for position, slots in table.items():
+        for kind in ("quarters", "segments"):
+            values = [gradient(*slot_centre(row, column)) for row, column in slots[kind]]
+            errors[position, kind] = sum(values) / len(values) - centre
+    return errors
+
+
+def slot_errors(table):
+    """Slots that are used twice, left empty or lie off the grid, and positions without four of each."""
+    problems = []
+    grid = {(row, column) for row in range(ROWS) for column in range(POSITIONS)}
+    for kind in ("quarters", "segments"):
+        seen = {}
+        for position, slots in table.items():
+            if len(slots[kind]) != ROWS:
+                problems.append(f"position {position} has {len(slots[kind])} {kind}")
+            for slot in slots[kind]:
+                if slot not in grid:
+                    problems.append(f"{kind} of position {position} off the grid at {slot}")
+                if slot in seen:
+                    problems.append(f"{kind} slot {slot} used by positions {seen[slot]} and {position}")
+                seen.setdefault(slot, position)
+        problems += [f"{kind} slot {slot} left empty" for slot in sorted(grid - set(seen))]
+    return problems
+
+
+class Drawing:
+    """Rectangles and labels of one flat cell, snapped to the 5 nm grid."""
+
+    def __init__(self, name):
+        import gdstk
+        self.gdstk = gdstk
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        snap = lambda value: round(value / 0.005) * 0.005
+        layer_number, datatype = LAYERS[layer]
+        self.cell.add(self.gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                           (snap(max(x0, x1)), snap(max(y0, y1))),
+                                           layer=layer_number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        layer_number, texttype = LABELS[layer]
+        self.cell.add(self.gdstk.Label(text, (round(x, 3), round(y, 3)), layer=layer_number, texttype=texttype))
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+
+    def stack(self, x, y):
+        """via1 and via2 on one met2 pad, from a met1 strip to met3."""
+        self.via1(x, y)
+        self.rect("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        self.via2(x, y)
+
+    def contacts(self, layer, x0, x1, y, size=0.17, pitch=0.36, margin=0.06):
+        """A centred row of square cuts between x0 and x1; returns the first and last cut's edges."""
+        count = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
+        start = (x0 + x1) / 2 - ((count - 1) * pitch + size) / 2
+        for index in range(count):
+            self.rect(layer, start + index * pitch, y - size / 2, start + index * pitch + size, y + size / 2)
+        return start, start + (count - 1) * pitch + size
+
+    def tap_strip(self, x0, x1, y, metal_x0, metal_x1):
+        self.rect("tap", x0, y - 0.205, x1, y + 0.205)
+        self.rect("psdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+        self.contacts("licon", x0, x1, y, pitch=0.5, margin=0.12)
+        self.rect("li", x0, y - 0.2, x1, y + 0.2)
+        self.contacts("mcon", x0, x1, y, pitch=0.5, margin=0.12)
+        self.rect("met1", metal_x0, y - 0.25, metal_x1, y + 0.25)
+
+
+# Matched slot
+
+def draw_resistor(drawing, x, y):
+    """A res_high_po segment centred on x from y upward; returns the centres of its bottom and top heads."""
+    top = y + RS_L + 2 * HEAD
+    half = RS_W / 2
+    drawing.rect("poly", x - half, y, x + half, top)
+    drawing.rect("polyres", x - half, y + HEAD, x + half, top - HEAD)
+    drawing.rect("rpm", x - half - 0.2, y - 0.2, x + half + 0.2, top + 0.2)
+    drawing.rect("npc", x - half - 0.095, y - 0.095, x + half + 0.095, top + 0.095)
+    drawing.rect("psdm", x - half - 0.11, y - 0.11, x + half + 0.11, top + 0.11)
+    heads = []
+    for start in (y + HEAD - 2.0, top - HEAD):
+        for side in (-1, 1):
+            drawing.rect("licon", x + side * 0.26, start, x + side * 0.45, start + 2.0)
+        drawing.rect("li", x - half, start - 0.08, x + half, start + 2.08)
+        for row in range(6):
+            for offset in (-0.625, -0.265, 0.095, 0.455):
+                base = start + 0.01 + 0.36 * row
+                drawing.rect("mcon", x + offset, base, x + offset + 0.17, base + 0.17)
+        drawing.rect("met1", x - half + 0.05, start - 0.055, x + half - 0.05, start + 2.05)
+        heads.append(start + 1.0)
+    return heads
+
+
+def draw_quarter(drawing, x, y, dummy):
+    """An M1 quarter with its diffusion from x and its gate centred on y; returns source and drain strip centres."""
+    half = M1_L / 2
+    drawing.rect("diff", x, y - half - 0.29, x + M1_W, y + half + 0.29)
+    drawing.rect("nsdm", x - 0.125, y - half - 0.415, x + M1_W + 0.125, y + half + 0.415)
+    drawing.rect("poly", x - 0.44, y - half, x + M1_W + 0.13, y + half)
+    drawing.rect("npc", x - 0.46, y - half + 0.005, x - 0.09, y + half - 0.005)
+    for index in range(8):
+        base = y - half + 0.105 + 0.36 * index
+        drawing.rect("licon", x - 0.36, base, x - 0.19, base + 0.17)
+    drawing.rect("li", x - 0.36, y - half + 0.025, x - 0.19, y + half - 0.025)
+    strips = []
+    for centre in (y - half - 0.145, y + half + 0.145):
+        first, last = drawing.contacts("licon", x, x + M1_W, centre)
+        drawing.rect("li", first - 0.08, centre - 0.085, last + 0.08, centre + 0.085)
+        drawing.contacts("mcon", x, x + M1_W, centre)
+        strips.append(centre)
+
+    # Tie a dummy's gate to its source in li; a unit's gate meets vbn in met1
+    if dummy:
+        drawing.rect("li", x - 0.36, strips[0] - 0.085, x - 0.19, y - half + 0.1)
+        drawing.rect("li", x - 0.36, strips[0] - 0.085, x + 0.2, strips[0] + 0.085)
+    else:
+        drawing.rect("mcon", x - 0.36, y - 0.085, x - 0.19, y + 0.085)
+    return strips
+
+
+def draw_slot(drawing, x, y, links, dummy_row=False):
+    """One slot: channel at the bottom, M1 quarter and Rs segment above it.
+
+    links maps 'drain', 'source', 'bottom' and 'top' to a lane index, or to 'vss'
+    for a head that ties to the channel beside it."""
+    device_x = x + 1.0
+    resistor_x = x + 5.805
+    y_resistor = y + CHANNEL
+    gate_y = round((y_resistor + (RS_L + 2 * HEAD) / 2) / 0.005) * 0.005
+    dummy = links.get("dummy", False)
+    source_y, drain_y = draw_quarter(drawing, device_x, gate_y, dummy)
+    bottom_y, top_y = draw_resistor(drawing, resistor_x, y_resistor)
+
+    # Join strips and heads to their lanes
+    for end, centre in (("source", source_y), ("drain", drain_y)):
+        lane = links.get(end)
+        x0, x1 = device_x + 0.055, device_x + M1_W - 0.055
+        if dummy_row:
+            x0 = x + 0.1
+        if lane is not None:
+            x0, x1 = min(x0, x + LANE_X[lane] - 0.16), max(x1, x + LANE_X[lane] + 0.16)
+            drawing.via1(x + LANE_X[lane], centre)
+        drawing.rect("met1", x0, centre - 0.13, x1, centre + 0.13)
+    for end, centre in (("bottom", bottom_y), ("top", top_y)):
+        lane = links.get(end)
+        if lane == "vss":
+            channel_y = y + CHANNEL / 2 if end == "bottom" else y + ROW + CHANNEL / 2
+            drawing.rect("met1", resistor_x - 0.5, min(centre, channel_y), resistor_x + 0.5, max(centre, channel_y))
+        elif lane is not None:
+            lane_x = x + LANE_X[lane]
+            drawing.rect("met1", min(lane_x - 0.16, resistor_x), centre - 0.16,
+                         max(lane_x + 0.16, resistor_x), centre + 0.16)
+            drawing.via1(lane_x, centre)
+
+    # Tie a dummy row's devices to the channel below
+    if dummy_row:
+        drawing.rect("met1", x + 0.1, y + CHANNEL / 2, x + 0.34, drain_y + 0.13)
+    return gate_y
+
+
+# Switch cell
+
+def finger_rows(drain, source, gate, fingers):
+    """Diffusion rows of one device: alternating drain and source, gates between."""
+    rows = [drain if (index + fingers) % 2 else source for index in range(fingers + 1)]
+    return rows, [gate] * fingers
+
+
+def device_fingers(width):
+    fingers = 1
+    while width / fingers > FINGER_MAX + 1e-9:
+        fingers += 1
+    return fingers
+
+
+def switch_strips(nets):
+    """The three diffusion strips of a switch cell, bottom up: M2, SC, and SP beside SN."""
+    m2 = finger_rows(nets["com"], nets["mid"], nets["vbc"], device_fingers(M2_W))
+    sc = finger_rows(nets["cal"], nets["com"], nets["gc"], device_fingers(SWITCH_W))
+    sp_rows, sp_gates = finger_rows(nets["outp"], nets["com"], nets["gp"], device_fingers(SWITCH_W))
+    sn_rows, sn_gates = finger_rows(nets["outn"], nets["com"], nets["gn"], device_fingers(SWITCH_W))
+    pair = (sp_rows + sn_rows[::-1][1:], sp_gates + sn_gates[::-1])
+    return [(m2, M2_W / device_fingers(M2_W), M2_L), (sc, SWITCH_W / device_fingers(SWITCH_W), SWITCH_L),
+            (pair, SWITCH_W / device_fingers(SWITCH_W), SWITCH_L)]
+
+
+def draw_strip(drawing, x, y, rows, gates, width, length):
+    """Diffusion from (x, y) upward with rows of contacts and gates between; returns row and gate centres."""
+    heights = [0.29 if index in (0, len(rows) - 1) else 0.40 for index in range(len(rows))]
+    top = y + sum(heights) + length * len(gates)
+    drawing.rect("diff", x, y, x + width, top)
+    drawing.rect("nsdm", x - 0.125, y - 0.125, x + width + 0.125, top + 0.125)
+    row_centres, gate_centres = [], []
+    level = y
+    for index, height in enumerate(heights):
+        row_centres.append(level + height / 2)
+        level += height
+        if index < len(gates):
+            gate_centres.append(level + length / 2)
+            drawing.rect("poly", x - 0.44 if length >= 0.27 else x - 0.11, level, x + width + 0.13, level + length)
+            level += length
+    for centre in row_centres:
+        first, last = drawing.contacts("licon", x, x + width, centre)
+        drawing.rect("li", first - 0.08, centre - 0.085, last + 0.08, centre + 0.085)
+        drawing.contacts("mcon", x, x + width, centre)
+    for centre in gate_centres:
+        drawing.rect("poly", x - 0.44, centre - 0.135, x - 0.11, centre + 0.135)
+        drawing.rect("licon", x - 0.36, centre - 0.085, x - 0.19, centre + 0.085)
+        drawing.rect("li", x - 0.36, centre - 0.18, x - 0.19, centre + 0.18)
+        drawing.rect("mcon", x - 0.36, centre - 0.085, x - 0.19, centre + 0.085)
+    drawing.rect("npc", x - 0.46, gate_centres[0] - 0.185, x - 0.09, gate_centres[-1] + 0.185)
+    return row_centres, gate_centres, top, (first - 0.06, last + 0.06)
+
+
+def draw_switch_cell(drawing, x, y, nets, stub_top, buses, lane_from=None):
+    """M2, SC, SP and SN of one position in a cell COLUMN wide from (x, y); returns the top of its devices.
+
+    nets maps the cell's roles to net names, or every role to 'vss' in a dummy.
+    Gate lines and drain stubs are met2 up to stub_top; buses gives each bus's centre,
+    and the mid lane comes up from lane_from."""
+    dummy = nets["mid"] == "vss"
+    diff_x = x + 2.4
+    com_x = diff_x + FINGER_MAX + 0.25
+    gate_line_x = {"gc": x + 1.55, "gp": x + 0.95, "gn": x + 0.35}
+    stub_x = {"mid": x + LANE_X[MID_A], "cal": diff_x + 1.8, "outp": diff_x + 2.8, "outn": diff_x + 3.7}
+    bar_x = x + 1.0
+    level = y
+    drain_rows = {"outp": [], "outn": [], "cal": [], "mid": []}
+    com_rows, gate_rows = [], []
+    for (rows, gates), width, length in switch_strips({role: role for role in nets}):
+        row_centres, gate_centres, level, (strip_x0, strip_x1) = draw_strip(
+            drawing, diff_x, level, rows, gates, width, length)
+        for role, centre in zip(rows, row_centres):
+            x1 = strip_x1
+            if role == "com" or dummy:
+                x1 = com_x + 0.3
+                com_rows.append(centre)
+            elif role in stub_x:
+                x1 = max(x1, stub_x[role] + 0.16)
+                drain_rows[role].append(centre)
+            drawing.rect("met1", strip_x0, centre - 0.13, x1, centre + 0.13)
+        for role, centre in zip(gates, gate_centres):
+            drawing.rect("met1", diff_x - 0.42, centre - 0.145, diff_x - 0.13, centre + 0.145)
+            gate_rows.append((role, centre))
+        level += 0.65
+    device_top = level - 0.65
+
+    # Join com, and tie a dummy to the tap strip above
+    top_tap = device_top + 0.8
+    drawing.rect("met1", com_x, min(com_rows) - 0.13, com_x + 0.3, top_tap if dummy else max(com_rows) + 0.13)
+    if dummy:
+        drawing.rect("met1", bar_x, min(centre for _, centre in gate_rows) - 0.13, bar_x + 0.3, top_tap)
+        for _, centre in gate_rows:
+            drawing.rect("met1", bar_x, centre - 0.13, diff_x - 0.13, centre + 0.13)
+        return device_top
+
+    # Mid lane up to M2's sources
+    for centre in drain_rows["mid"]:
+        drawing.via1(stub_x["mid"], centre)
+    drawing.rect("met2", stub_x["mid"] - 0.15, lane_from, stub_x["mid"] + 0.15, max(drain_rows["mid"]) + 0.185)
+
+    # Gates to vbc and to their lines
+    vbc_gates = [centre for role, centre in gate_rows if role == "vbc"]
+    drawing.rect("met1", bar_x, y - 0.95, bar_x + 0.3, max(vbc_gates) + 0.13)
+    for role, centre in gate_rows:
+        if role == "vbc":
+            drawing.rect("met1", bar_x, centre - 0.13, diff_x - 0.13, centre + 0.13)
+            continue
+        line_x = gate_line_x[role]
+        drawing.rect("met1", line_x - 0.16, centre - 0.13, diff_x - 0.13, centre + 0.13)
+        drawing.via1(line_x, centre)
+        drawing.rect("met2", line_x - 0.15, centre - 0.16, line_x + 0.15, stub_top)
+        drawing.label("met2", nets[role], line_x, stub_top - 0.15)
+
+    # Drain stubs to the buses; outp and outn stubs span the same height
+    low = min(drain_rows["outp"] + drain_rows["outn"]) - 0.185
+    for role in ("outp", "outn", "cal"):
+        bottom = low if role != "cal" else min(drain_rows["cal"]) - 0.185
+        target = nets[role]
+        if target in buses:
+            top = max(buses[nets["outp"]], buses[nets["outn"]]) + 0.185 if role != "cal" else buses[target] + 0.185
+            drawing.via2(stub_x[role], buses[target])
+        else:
+            top = stub_top
+        drawing.rect("met2", stub_x[role] - 0.15, bottom, stub_x[role] + 0.15, top)
+        for centre in drain_rows[role]:
+            drawing.via1(stub_x[role], centre)
+    return device_top
+
+
+# Whole array
+
+def draw(path):
+    drawing = Drawing("unit_array")
+    columns = POSITIONS + 2
+    width = 2 * MARGIN + columns * COLUMN
+    column_x = lambda column: MARGIN + (column + 1) * COLUMN
+    lane_x = lambda column, lane: column_x(column) + LANE_X[lane]
+
+    # Vertical plan, bottom up
+    n2_base = 1.0
+    src_base = n2_base + POSITIONS * N2_TRACK[1] + 0.4
+    array_base = src_base + POSITIONS * SRC_TRACK[1] + 0.4
+    array_top = array_base + (ROWS + 2) * ROW + CHANNEL
+    mid_base = array_top + 0.8
+    switch_base = mid_base + POSITIONS * MID_TRACK[1] + 0.6
+    track_y = lambda base, pitch, position: base + pitch[0] / 2 + position * pitch[1]
+
+    # Matched rows and the dummy ring
+    gate_lines = {}
+    table = placement_table()
+    for physical in range(ROWS + 2):
+        row = ROWS - physical
+        dummy_row = row in (-1, ROWS)
+        for column in range(-1, POSITIONS + 1):
+            dummy_column = column in (-1, POSITIONS)
+            if dummy_row or dummy_column:
+                links = {"dummy": True, "bottom": "vss", "top": "vss"}
+                if dummy_column:
+                    links.update(source=SRC_A, drain=MID_A)
+            elif row % 2 == 0:
+                links = {"drain": MID_A, "source": SRC_A,
+                         "top": SRC_A if row == 0 else N1_A, "bottom": N1_A if row == 0 else N2_A}
+            else:
+                links = {"drain": MID_B, "source": SRC_B,
+                         "top": "vss" if row == 1 else N3_B, "bottom": N3_B if row == 1 else N2_B}
+            gate_lines[physical] = draw_slot(drawing, column_x(column), array_base + physical * ROW, links,
+                                             dummy_row=dummy_row and not dummy_column)
+
+    # Check that every unit slot carries the position the placement gives
+    for position, slots in table.items():
+        for row, column in slots["quarters"]:
+            assert column == (position if row % 2 == 0 else POSITIONS - 1 - position)
+
+    # vbn along the matched rows, vss along the dummy rows
+    strap_x = MARGIN - 0.7
+    for physical, y in gate_lines.items():
+        dummy_row = physical in (0, ROWS + 1)
+        x0 = column_x(-1) + 0.1 if dummy_row else strap_x - 0.2
+        drawing.rect("met1", x0, y - 0.2, column_x(POSITIONS + 1) - 0.1, y + 0.2)
+        if not dummy_row:
+            drawing.via1(strap_x, y)
+    matched_gates = [y for physical, y in gate_lines.items() if physical not in (0, ROWS + 1)]
+    drawing.rect("met2", strap_x - 0.2, min(matched_gates) - 0.2, strap_x + 0.2, max(matched_gates) + 0.2)
+    drawing.label("met2", "vbn", strap_x, max(matched_gates))
+
+    # Channel taps, stitched to the vss plane in every column
+    for channel in range(ROWS + 3):
+        y = array_base + channel * ROW + CHANNEL / 2
+        drawing.tap_strip(column_x(-1) + 0.1, column_x(POSITIONS + 1) - 0.1, y, 0.5, width - 0.5)
+        for column in range(-1, POSITIONS + 1):
+            drawing.stack(column_x(column) + 3.775, y)
+        for x in (1.5, width - 1.5):
+            drawing.stack(x, y)
+    drawing.rect("met3", 0.5, array_base, width - 0.5, array_top)
+    drawing.label("met3", "vss", width / 2, array_base + ROW / 2)
+
+    # Lanes; the dummy columns' lanes are vss
+    for column in range(-1, POSITIONS + 1):
+        for lane in range(8):
+            x = lane_x(column, lane)
+            drawing.rect("met2", x - 0.15, array_base, x + 0.15, array_top)
+            if column in (-1, POSITIONS):
+                for channel in range(ROWS + 3):
+                    drawing.via1(x, array_base + channel * ROW + CHANNEL / 2)
+
+    # Channel tracks join each position's two columns
+    for position in range(POSITIONS):
+        near, far = position, POSITIONS - 1 - position
+        for base, pitch, near_lane, far_lane, upward in ((mid_base, MID_TRACK, MID_A, MID_B, True),
+                                                         (src_base, SRC_TRACK, SRC_A, SRC_B, False),
+                                                         (n2_base, N2_TRACK, N2_A, N2_B, False)):
+            y = track_y(base, pitch, position)
+            ends = (lane_x(near, near_lane), lane_x(far, far_lane))
+            drawing.rect("met3", min(ends) - 0.165, y - pitch[0] / 2, max(ends) + 0.165, y + pitch[0] / 2)
+            for x in ends:
+                drawing.via2(x, y)
+                if upward:
+                    drawing.rect("met2", x - 0.15, array_top, x + 0.15, y + 0.185)
+                else:
+                    drawing.rect("met2", x - 0.15, y - 0.185, x + 0.15, array_base)
+
+    # Switch row: tap, vbc, cells, tap, buses
+    drawing.tap_strip(column_x(-1) + 0.1, column_x(POSITIONS + 1) - 0.1, switch_base + 0.5, 0.5, width - 0.5)
+    for x in (1.5, width - 1.5):
+        drawing.stack(x, switch_base + 0.5)
+    drawing.rect("met1", MARGIN - 1.5, switch_base + 1.15, column_x(POSITIONS + 1) - 0.5, switch_base + 1.55)
+    drawing.label("met1", "vbc", MARGIN - 1.3, switch_base + 1.35)
+    devices_top = max(draw_switch_cell(drawing, column_x(column), switch_base + 2.3,
+                                       {role: "vss" for role in ("mid", "com", "vbc", "cal", "outp", "outn",
+                                                                 "gp", "gn", "gc")}, 0, {})
+                      for column in (-1, POSITIONS))
+    top_tap = devices_top + 0.8
+    bus_names = ["cal", "vss", "outp", "outn", "vss"]
+    bus_y = [top_tap + 0.9 + 1.1 * index for index in range(len(bus_names))]
+    bridge_y = bus_y[-1] + 1.2
+    stub_top = bridge_y + 1.2
+    buses = {name: y for name, y in zip(bus_names, bus_y) if name != "vss"}
+    for column in range(POSITIONS):
+        name = unit_name(column)
+        suffix = "r" if name == "ur" else name[1:]
+        nets = {"mid": "mid", "com": "com", "vbc": "vbc", "gp": f"gp{suffix}", "gn": f"gn{suffix}",
+                "gc": f"gc{suffix}", "outp": "outp", "outn": "outn", "cal": "cal"}
+        if column == REFERENCE:
+            nets.update(outp="vdda", outn="vdda", cal="ref")
+        draw_switch_cell(drawing, column_x(column), switch_base + 2.3, nets, stub_top, buses,
+                         lane_from=track_y(mid_base, MID_TRACK, column))
+    drawing.tap_strip(column_x(-1) + 0.1, column_x(POSITIONS + 1) - 0.1, top_tap, 0.5, width - 0.5)
+    for x in (1.5, width - 1.5):
+        drawing.stack(x, top_tap)
+    for name, y in zip(bus_names, bus_y):
+        x0, x1 = (0.5, width - 0.5) if name == "vss" else (column_x(0), column_x(POSITIONS))
+        drawing.rect("met3", x0, y - 0.25, x1, y + 0.25)
+        if name != "vss":
+            drawing.label("met3", name, x1 - 0.5, y)
+
+    # Reference cell: its outp and outn drains go to vdda, its cal drain is ref
+    reference_x = column_x(REFERENCE) + 2.4
+    for offset in (2.8, 3.7):
+        drawing.via2(reference_x + offset, bridge_y)
+    drawing.rect("met3", reference_x + 2.8 - 0.165, bridge_y - 0.25, reference_x + 3.7 + 0.165, bridge_y + 0.25)
+    drawing.label("met3", "vdda", reference_x + 3.25, bridge_y)
+    drawing.label("met2", "ref", reference_x + 1.8, stub_top - 0.15)
+
+    # vss spines on both sides
+    for x in (0.5, width - 2.5):
+        drawing.rect("met3", x, array_base, x + 2.0, bus_y[-1] + 0.25)
+
+    library = drawing.gdstk.Library("virel", unit=1e-6, precision=5e-9)
+    library.add(drawing.cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    return width, stub_top
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the unit array into a GDS file.")
+    parser.add_argument("--out", type=Path, default=Path("build/layout/unit_array.gds"))
+    args = parser.parse_args(argv)
+    problems = slot_errors(placement_table())
+    if problems:
+        print("\n".join(problems), file=sys.stderr)
+        return 1
+    width, height = draw(args.out)
+    print(f"unit_array: {width:.1f} x {height:.1f} um written to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
