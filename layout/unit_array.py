@@ -33,7 +33,10 @@ MARGIN = 4.5
 LANE_X = [0.45 + 0.95 * k for k in range(8)]
 MID_B, SRC_A, SRC_B, MID_A, N1_A, N2_A, N3_B, N2_B = range(8)
 
-# Channel tracks: width and pitch
+# Channel tracks and buses: width and pitch. outp and outn run between vss
+# shields so that they see alike neighbours, and cal runs nearest the cells.
+BUS = (0.4, 1.6)
+BUS_ORDER = ["vss", "outn", "vss", "outp", "vss", "cal"]
 MID_TRACK = (0.4, 0.8)
 SRC_TRACK = (0.6, 1.0)
 N2_TRACK = (1.0, 1.4)
@@ -41,7 +44,7 @@ N2_TRACK = (1.0, 1.4)
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "rpm": (86, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
@@ -127,6 +130,9 @@ class Drawing:
 
     def via2(self, x, y):
         self.square("via2", x, y, 0.2)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
 
     def stack(self, x, y):
         """via1 and via2 on one met2 pad, from a met1 strip to met3."""
@@ -297,56 +303,73 @@ def draw_strip(drawing, x, y, rows, gates, width, length):
     return row_centres, gate_centres, top, (first - 0.06, last + 0.06)
 
 
-def draw_switch_cell(drawing, x, y, nets, stub_top, buses, lane_from=None):
-    """M2, SC, SP and SN of one position in a cell COLUMN wide from (x, y); returns the top of its devices.
+def draw_switch_cell(drawing, x, y, nets, stub_top, bus_y, lane_from=None):
+    """M2, SC, SP and SN of one position in a cell COLUMN wide from (x, y); returns its taps' centres and vbc's.
 
-    nets maps the cell's roles to net names, or every role to 'vss' in a dummy.
-    Gate lines and drain stubs are met2 up to stub_top; buses gives each bus's centre,
-    and the mid lane comes up from lane_from."""
+    nets maps the cell's roles to net names, or every role to 'vss' in a dummy. bus_y gives the
+    centre of each bus below the cell: drain stubs go down to them, or up to stub_top where a
+    drain is no bus, and gate lines go up to stub_top. The mid lane comes up from lane_from."""
     dummy = nets["mid"] == "vss"
     diff_x = x + 2.4
-    com_x = diff_x + FINGER_MAX + 0.25
+    com_x = diff_x + FINGER_MAX + 0.45
     gate_line_x = {"gc": x + 1.55, "gp": x + 0.95, "gn": x + 0.35}
-    stub_x = {"mid": x + LANE_X[MID_A], "cal": diff_x + 1.8, "outp": diff_x + 2.8, "outn": diff_x + 3.7}
+    stub_x = {"mid": x + LANE_X[MID_A], "outp": diff_x + 0.2, "cal": diff_x + 2.0, "outn": diff_x + 3.8}
     bar_x = x + 1.0
-    level = y
-    drain_rows = {"outp": [], "outn": [], "cal": [], "mid": []}
-    com_rows, gate_rows = [], []
-    for (rows, gates), width, length in switch_strips({role: role for role in nets}):
-        row_centres, gate_centres, level, (strip_x0, strip_x1) = draw_strip(
+    rows_of = {role: [] for role in ("outp", "outn", "cal", "mid", "com")}
+    gate_rows = []
+
+    # Strips bottom up: SP beside SN between two taps, then SC and M2
+    taps = [y + 0.5]
+    level = y + 1.3
+    strips = switch_strips({role: role for role in nets})
+    for index, ((rows, gates), width, length) in enumerate((strips[2], strips[1], strips[0])):
+        row_centres, gate_centres, top, (strip_x0, strip_x1) = draw_strip(
             drawing, diff_x, level, rows, gates, width, length)
         for role, centre in zip(rows, row_centres):
-            x1 = strip_x1
+            rows_of[role].append(centre)
+            x0, x1 = strip_x0, strip_x1
             if role == "com" or dummy:
-                x1 = com_x + 0.3
-                com_rows.append(centre)
+                x1 = com_x + 0.16
+                drawing.via1(com_x, centre)
             elif role in stub_x:
-                x1 = max(x1, stub_x[role] + 0.16)
-                drain_rows[role].append(centre)
-            drawing.rect("met1", strip_x0, centre - 0.13, x1, centre + 0.13)
+                x0, x1 = min(x0, stub_x[role] - 0.16), max(x1, stub_x[role] + 0.16)
+                drawing.via1(stub_x[role], centre)
+            drawing.rect("met1", x0, centre - 0.13, x1, centre + 0.13)
         for role, centre in zip(gates, gate_centres):
             drawing.rect("met1", diff_x - 0.42, centre - 0.145, diff_x - 0.13, centre + 0.145)
             gate_rows.append((role, centre))
-        level += 0.65
-    device_top = level - 0.65
+        if index == 0:
+            taps.append(top + 0.8)
+            top += 1.6
+        level = top + 0.65
+    devices_top = level - 0.65
+    vbc_y = devices_top + 0.7
+    taps.append(vbc_y + 1.0)
 
-    # Join com, and tie a dummy to the tap strip above
-    top_tap = device_top + 0.8
-    drawing.rect("met1", com_x, min(com_rows) - 0.13, com_x + 0.3, top_tap if dummy else max(com_rows) + 0.13)
+    # Join com on met2
+    com_rows = rows_of["com"] if not dummy else [centre for role in rows_of for centre in rows_of[role]]
+    drawing.rect("met2", com_x - 0.15, min(com_rows) - 0.185, com_x + 0.15, max(com_rows) + 0.185)
     if dummy:
-        drawing.rect("met1", bar_x, min(centre for _, centre in gate_rows) - 0.13, bar_x + 0.3, top_tap)
-        for _, centre in gate_rows:
+        drawing.via1(com_x, taps[1])
+        gate_centres = [centre for _, centre in gate_rows]
+        drawing.rect("met1", bar_x, min(gate_centres) - 0.13, bar_x + 0.3, max(gate_centres) + 0.13)
+        for centre in gate_centres:
             drawing.rect("met1", bar_x, centre - 0.13, diff_x - 0.13, centre + 0.13)
-        return device_top
+        return taps, vbc_y
 
-    # Mid lane up to M2's sources
-    for centre in drain_rows["mid"]:
-        drawing.via1(stub_x["mid"], centre)
-    drawing.rect("met2", stub_x["mid"] - 0.15, lane_from, stub_x["mid"] + 0.15, max(drain_rows["mid"]) + 0.185)
+    # Mid comes over the buses on met4 and down to M2's sources, to keep it out of the stubs' way
+    mid_x, mid_rows = stub_x["mid"], rows_of["mid"]
+    drawing.via3(mid_x, lane_from)
+    drawing.rect("met4", mid_x - 0.2, lane_from - 0.2, mid_x + 0.2, min(mid_rows) + 0.2)
+    drawing.via3(mid_x, min(mid_rows))
+    drawing.rect("met3", mid_x - 0.25, min(mid_rows) - 0.25, mid_x + 0.25, min(mid_rows) + 0.25)
+    drawing.via2(mid_x, min(mid_rows))
+    drawing.rect("met2", mid_x - 0.15, min(mid_rows) - 0.185, mid_x + 0.15, max(mid_rows) + 0.185)
 
-    # Gates to vbc and to their lines
+    # Gates to vbc above M2 and to their lines
+    drawing.rect("met1", x - 0.05, vbc_y - 0.2, x + COLUMN + 0.05, vbc_y + 0.2)
     vbc_gates = [centre for role, centre in gate_rows if role == "vbc"]
-    drawing.rect("met1", bar_x, y - 0.95, bar_x + 0.3, max(vbc_gates) + 0.13)
+    drawing.rect("met1", bar_x, min(vbc_gates) - 0.13, bar_x + 0.3, vbc_y)
     for role, centre in gate_rows:
         if role == "vbc":
             drawing.rect("met1", bar_x, centre - 0.13, diff_x - 0.13, centre + 0.13)
@@ -357,20 +380,19 @@ def draw_switch_cell(drawing, x, y, nets, stub_top, buses, lane_from=None):
         drawing.rect("met2", line_x - 0.15, centre - 0.16, line_x + 0.15, stub_top)
         drawing.label("met2", nets[role], line_x, stub_top - 0.15)
 
-    # Drain stubs to the buses; outp and outn stubs span the same height
-    low = min(drain_rows["outp"] + drain_rows["outn"]) - 0.185
+    # Drain stubs down to their bus, or up where the drain is no bus. The outp and
+    # outn stubs both span from the outn row to the lower of their two buses.
+    lowest = min(bus_y.get("outp", 0), bus_y.get("outn", 0)) - 0.185
     for role in ("outp", "outn", "cal"):
-        bottom = low if role != "cal" else min(drain_rows["cal"]) - 0.185
-        target = nets[role]
-        if target in buses:
-            top = max(buses[nets["outp"]], buses[nets["outn"]]) + 0.185 if role != "cal" else buses[target] + 0.185
-            drawing.via2(stub_x[role], buses[target])
+        rows = rows_of[role]
+        if nets[role] in bus_y:
+            top = max(rows_of["outn"] if role != "cal" else rows) + 0.185
+            bottom = lowest if role != "cal" else bus_y[nets[role]] - 0.185
+            drawing.rect("met2", stub_x[role] - 0.15, bottom, stub_x[role] + 0.15, top)
+            drawing.via2(stub_x[role], bus_y[nets[role]])
         else:
-            top = stub_top
-        drawing.rect("met2", stub_x[role] - 0.15, bottom, stub_x[role] + 0.15, top)
-        for centre in drain_rows[role]:
-            drawing.via1(stub_x[role], centre)
-    return device_top
+            drawing.rect("met2", stub_x[role] - 0.15, min(rows) - 0.185, stub_x[role] + 0.15, stub_top)
+    return taps, vbc_y
 
 
 # Whole array
@@ -388,7 +410,6 @@ def draw(path):
     array_base = src_base + POSITIONS * SRC_TRACK[1] + 0.4
     array_top = array_base + (ROWS + 2) * ROW + CHANNEL
     mid_base = array_top + 0.8
-    switch_base = mid_base + POSITIONS * MID_TRACK[1] + 0.6
     track_y = lambda base, pitch, position: base + pitch[0] / 2 + position * pitch[1]
 
     # Matched rows and the dummy ring
@@ -465,22 +486,21 @@ def draw(path):
                 else:
                     drawing.rect("met2", x - 0.15, y - 0.185, x + 0.15, array_base)
 
-    # Switch row: tap, vbc, cells, tap, buses
-    drawing.tap_strip(column_x(-1) + 0.1, column_x(POSITIONS + 1) - 0.1, switch_base + 0.5, 0.5, width - 0.5)
-    for x in (1.5, width - 1.5):
-        drawing.stack(x, switch_base + 0.5)
-    drawing.rect("met1", MARGIN - 1.5, switch_base + 1.15, column_x(POSITIONS + 1) - 0.5, switch_base + 1.55)
-    drawing.label("met1", "vbc", MARGIN - 1.3, switch_base + 1.35)
-    devices_top = max(draw_switch_cell(drawing, column_x(column), switch_base + 2.3,
-                                       {role: "vss" for role in ("mid", "com", "vbc", "cal", "outp", "outn",
-                                                                 "gp", "gn", "gc")}, 0, {})
-                      for column in (-1, POSITIONS))
-    top_tap = devices_top + 0.8
-    bus_names = ["cal", "vss", "outp", "outn", "vss"]
-    bus_y = [top_tap + 0.9 + 1.1 * index for index in range(len(bus_names))]
-    bridge_y = bus_y[-1] + 1.2
-    stub_top = bridge_y + 1.2
+    # Buses between shields, then the switch row
+    bus_names = BUS_ORDER
+    bus_y = [mid_base + POSITIONS * MID_TRACK[1] + BUS[1] * (index + 1) for index in range(len(bus_names))]
+    for name, y in zip(bus_names, bus_y):
+        x0, x1 = (0.5, width - 0.5) if name == "vss" else (column_x(0), column_x(POSITIONS))
+        drawing.rect("met3", x0, y - BUS[0] / 2, x1, y + BUS[0] / 2)
+        if name != "vss":
+            drawing.label("met3", name, x1 - 0.5, y)
     buses = {name: y for name, y in zip(bus_names, bus_y) if name != "vss"}
+    switch_base = bus_y[-1] + BUS[1] - 0.5
+    dummy_nets = {role: "vss" for role in ("mid", "com", "vbc", "cal", "outp", "outn", "gp", "gn", "gc")}
+    for column in (-1, POSITIONS):
+        taps, vbc_y = draw_switch_cell(drawing, column_x(column), switch_base, dummy_nets, 0, {})
+    row_top = taps[-1] + 0.25
+    stub_top = row_top + 1.6
     for column in range(POSITIONS):
         name = unit_name(column)
         suffix = "r" if name == "ur" else name[1:]
@@ -488,28 +508,26 @@ def draw(path):
                 "gc": f"gc{suffix}", "outp": "outp", "outn": "outn", "cal": "cal"}
         if column == REFERENCE:
             nets.update(outp="vdda", outn="vdda", cal="ref")
-        draw_switch_cell(drawing, column_x(column), switch_base + 2.3, nets, stub_top, buses,
+        draw_switch_cell(drawing, column_x(column), switch_base, nets, stub_top, buses,
                          lane_from=track_y(mid_base, MID_TRACK, column))
-    drawing.tap_strip(column_x(-1) + 0.1, column_x(POSITIONS + 1) - 0.1, top_tap, 0.5, width - 0.5)
-    for x in (1.5, width - 1.5):
-        drawing.stack(x, top_tap)
-    for name, y in zip(bus_names, bus_y):
-        x0, x1 = (0.5, width - 0.5) if name == "vss" else (column_x(0), column_x(POSITIONS))
-        drawing.rect("met3", x0, y - 0.25, x1, y + 0.25)
-        if name != "vss":
-            drawing.label("met3", name, x1 - 0.5, y)
+    drawing.label("met1", "vbc", column_x(0) + 0.2, vbc_y)
+    for y in taps:
+        drawing.tap_strip(column_x(-1) + 0.1, column_x(POSITIONS + 1) - 0.1, y, 0.5, width - 0.5)
+        for x in (1.5, width - 1.5):
+            drawing.stack(x, y)
 
     # Reference cell: its outp and outn drains go to vdda, its cal drain is ref
     reference_x = column_x(REFERENCE) + 2.4
-    for offset in (2.8, 3.7):
+    bridge_y = row_top + 0.8
+    for offset in (0.2, 3.8):
         drawing.via2(reference_x + offset, bridge_y)
-    drawing.rect("met3", reference_x + 2.8 - 0.165, bridge_y - 0.25, reference_x + 3.7 + 0.165, bridge_y + 0.25)
-    drawing.label("met3", "vdda", reference_x + 3.25, bridge_y)
-    drawing.label("met2", "ref", reference_x + 1.8, stub_top - 0.15)
+    drawing.rect("met3", reference_x + 0.2 - 0.165, bridge_y - 0.25, reference_x + 3.8 + 0.165, bridge_y + 0.25)
+    drawing.label("met3", "vdda", reference_x + 1.0, bridge_y)
+    drawing.label("met2", "ref", reference_x + 2.0, stub_top - 0.15)
 
     # vss spines on both sides
     for x in (0.5, width - 2.5):
-        drawing.rect("met3", x, array_base, x + 2.0, bus_y[-1] + 0.25)
+        drawing.rect("met3", x, array_base, x + 2.0, row_top)
 
     library = drawing.gdstk.Library("virel", unit=1e-6, precision=5e-9)
     library.add(drawing.cell)
