@@ -44,8 +44,8 @@ N2_TRACK = (1.0, 1.4)
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
@@ -209,16 +209,15 @@ def draw_quarter(drawing, x, y, dummy):
     return strips
 
 
-def draw_slot(drawing, x, y, links, dummy_row=False):
-    """One slot: channel at the bottom, M1 quarter and Rs segment above it.
+def draw_slot(drawing, x, y, links, dummy=False, dummy_row=False):
+    """One slot: channel at the bottom, M1 quarter and Rs segment above it; returns the gate's centre.
 
-    links maps 'drain', 'source', 'bottom' and 'top' to a lane index, or to 'vss'
-    for a head that ties to the channel beside it."""
+    links maps 'drain', 'source', 'bottom' and 'top' to a lane index, or a head to 'vss'
+    to tie it to the channel beside it. A dummy row ties its strips to the channel in met1."""
     device_x = x + 1.0
     resistor_x = x + 5.805
     y_resistor = y + CHANNEL
     gate_y = round((y_resistor + (RS_L + 2 * HEAD) / 2) / 0.005) * 0.005
-    dummy = links.get("dummy", False)
     source_y, drain_y = draw_quarter(drawing, device_x, gate_y, dummy)
     bottom_y, top_y = draw_resistor(drawing, resistor_x, y_resistor)
 
@@ -265,7 +264,7 @@ def device_fingers(width):
 
 
 def switch_strips(nets):
-    """The three diffusion strips of a switch cell, bottom up: M2, SC, and SP beside SN."""
+    """The three diffusion strips of a switch cell: M2, SC, and SP beside SN, each as (rows, gates), width, length."""
     m2 = finger_rows(nets["com"], nets["mid"], nets["vbc"], device_fingers(M2_W))
     sc = finger_rows(nets["cal"], nets["com"], nets["gc"], device_fingers(SWITCH_W))
     sp_rows, sp_gates = finger_rows(nets["outp"], nets["com"], nets["gp"], device_fingers(SWITCH_W))
@@ -421,7 +420,7 @@ def draw(path):
         for column in range(-1, POSITIONS + 1):
             dummy_column = column in (-1, POSITIONS)
             if dummy_row or dummy_column:
-                links = {"dummy": True, "bottom": "vss", "top": "vss"}
+                links = {"bottom": "vss", "top": "vss"}
                 if dummy_column:
                     links.update(source=SRC_A, drain=MID_A)
             elif row % 2 == 0:
@@ -431,9 +430,10 @@ def draw(path):
                 links = {"drain": MID_B, "source": SRC_B,
                          "top": "vss" if row == 1 else N3_B, "bottom": N3_B if row == 1 else N2_B}
             gate_lines[physical] = draw_slot(drawing, column_x(column), array_base + physical * ROW, links,
+                                             dummy=dummy_row or dummy_column,
                                              dummy_row=dummy_row and not dummy_column)
 
-    # Check that every unit slot carries the position the placement gives
+    # Check that the rows drawn above put every position where the placement does
     for position, slots in table.items():
         for row, column in slots["quarters"]:
             assert column == (position if row % 2 == 0 else POSITIONS - 1 - position)
