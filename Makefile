@@ -2,13 +2,14 @@
 
 PYTHON ?= python3
 CONFIG := signoff/virel.toml
+ARRAY_CONFIG := signoff/virel_array.toml
 SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
 .PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine crossings clean \
 	layout layout-picture
 
-all: deps rtl
+all: deps rtl layout
 	@for bench in function calibration; do \
 	  echo "== $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -57,12 +58,13 @@ sizing:
 unit-test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run $(ARRAY_CONFIG) -j $(SIGNOFF_JOBS)
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 test: unit-test signoff
 
-calibration-nine: rtl
+calibration-nine: rtl layout
 	signoff sim $(CONFIG) calibration --corner tt --at votes=1
 
 clean:
@@ -70,7 +72,7 @@ clean:
 
 # Crossings of the ranges, outside CI; the log is kept in build/crossings.log
 CROSSINGS := benches/crossings.toml
-crossings: rtl
+crossings: rtl layout
 	@{ for corner in hot_res_high_tt hot_res_high_ff; do \
 	    signoff sim $(CROSSINGS) noise --corner $$corner; done; \
 	  signoff sim $(CROSSINGS) headroom --corner ss_cold --at vddd_offset=0.02; \
