@@ -59,6 +59,106 @@ XRSP r3d r3g r3s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 .control
 op
 
+* Name every probe literally, because signoff maps only literal inner-net
+* names onto the extracted array.
+let src0 = v(xarr.xu0.src)
+let mid0 = v(xarr.xu0.mid)
+let com0 = v(xarr.xu0.com)
+let src1 = v(xarr.xu1.src)
+let mid1 = v(xarr.xu1.mid)
+let com1 = v(xarr.xu1.com)
+let src2 = v(xarr.xu2.src)
+let mid2 = v(xarr.xu2.mid)
+let com2 = v(xarr.xu2.com)
+let src3 = v(xarr.xu3.src)
+let mid3 = v(xarr.xu3.mid)
+let com3 = v(xarr.xu3.com)
+let src4 = v(xarr.xu4.src)
+let mid4 = v(xarr.xu4.mid)
+let com4 = v(xarr.xu4.com)
+let src5 = v(xarr.xu5.src)
+let mid5 = v(xarr.xu5.mid)
+let com5 = v(xarr.xu5.com)
+let src6 = v(xarr.xu6.src)
+let mid6 = v(xarr.xu6.mid)
+let com6 = v(xarr.xu6.com)
+let src7 = v(xarr.xu7.src)
+let mid7 = v(xarr.xu7.mid)
+let com7 = v(xarr.xu7.com)
+let src8 = v(xarr.xu8.src)
+let mid8 = v(xarr.xu8.mid)
+let com8 = v(xarr.xu8.com)
+let src9 = v(xarr.xu9.src)
+let mid9 = v(xarr.xu9.mid)
+let com9 = v(xarr.xu9.com)
+let src10 = v(xarr.xu10.src)
+let mid10 = v(xarr.xu10.mid)
+let com10 = v(xarr.xu10.com)
+let src11 = v(xarr.xu11.src)
+let mid11 = v(xarr.xu11.mid)
+let com11 = v(xarr.xu11.com)
+let src12 = v(xarr.xu12.src)
+let mid12 = v(xarr.xu12.mid)
+let com12 = v(xarr.xu12.com)
+let src13 = v(xarr.xu13.src)
+let mid13 = v(xarr.xu13.mid)
+let com13 = v(xarr.xu13.com)
+let src14 = v(xarr.xu14.src)
+let mid14 = v(xarr.xu14.mid)
+let com14 = v(xarr.xu14.com)
+let src15 = v(xarr.xu15.src)
+let mid15 = v(xarr.xu15.mid)
+let com15 = v(xarr.xu15.com)
+let src16 = v(xarr.xu16.src)
+let mid16 = v(xarr.xu16.mid)
+let com16 = v(xarr.xu16.com)
+let src17 = v(xarr.xu17.src)
+let mid17 = v(xarr.xu17.mid)
+let com17 = v(xarr.xu17.com)
+let src18 = v(xarr.xu18.src)
+let mid18 = v(xarr.xu18.mid)
+let com18 = v(xarr.xu18.com)
+let src19 = v(xarr.xu19.src)
+let mid19 = v(xarr.xu19.mid)
+let com19 = v(xarr.xu19.com)
+let src20 = v(xarr.xu20.src)
+let mid20 = v(xarr.xu20.mid)
+let com20 = v(xarr.xu20.com)
+let src21 = v(xarr.xu21.src)
+let mid21 = v(xarr.xu21.mid)
+let com21 = v(xarr.xu21.com)
+let src22 = v(xarr.xu22.src)
+let mid22 = v(xarr.xu22.mid)
+let com22 = v(xarr.xu22.com)
+let src23 = v(xarr.xu23.src)
+let mid23 = v(xarr.xu23.mid)
+let com23 = v(xarr.xu23.com)
+let src24 = v(xarr.xu24.src)
+let mid24 = v(xarr.xu24.mid)
+let com24 = v(xarr.xu24.com)
+let src25 = v(xarr.xu25.src)
+let mid25 = v(xarr.xu25.mid)
+let com25 = v(xarr.xu25.com)
+let src26 = v(xarr.xu26.src)
+let mid26 = v(xarr.xu26.mid)
+let com26 = v(xarr.xu26.com)
+let src27 = v(xarr.xu27.src)
+let mid27 = v(xarr.xu27.mid)
+let com27 = v(xarr.xu27.com)
+let src28 = v(xarr.xu28.src)
+let mid28 = v(xarr.xu28.mid)
+let com28 = v(xarr.xu28.com)
+let src29 = v(xarr.xu29.src)
+let mid29 = v(xarr.xu29.mid)
+let com29 = v(xarr.xu29.com)
+let src30 = v(xarr.xu30.src)
+let mid30 = v(xarr.xu30.mid)
+let com30 = v(xarr.xu30.com)
+let src31 = v(xarr.xu31.src)
+let mid31 = v(xarr.xu31.mid)
+let com31 = v(xarr.xu31.com)
+
+
 * find the least Vds of each kind over the 32 units
 let vds_m1 = 10
 let vds_m2 = 10
@@ -68,9 +168,9 @@ let unit_m2 = 0
 let unit_sp = 0
 let k = 0
 while k < 32
-  let src = v(xarr.xu{$&k}.src)
-  let mid = v(xarr.xu{$&k}.mid)
-  let com = v(xarr.xu{$&k}.com)
+  let src = src{$&k}
+  let mid = mid{$&k}
+  let com = com{$&k}
   if mid - src < vds_m1
     let vds_m1 = mid - src
     let unit_m1 = k
@@ -89,11 +189,11 @@ let vbn_op = v(vbn)
 let vbc_op = v(vbc)
 let vgp_op = v(ghi)
 let vout_op = v(outp)
-let m1_src = v(xarr.xu{$&unit_m1}.src)
-let m1_mid = v(xarr.xu{$&unit_m1}.mid)
-let m2_mid = v(xarr.xu{$&unit_m2}.mid)
-let m2_com = v(xarr.xu{$&unit_m2}.com)
-let sp_com = v(xarr.xu{$&unit_sp}.com)
+let m1_src = src{$&unit_m1}
+let m1_mid = mid{$&unit_m1}
+let m2_mid = mid{$&unit_m2}
+let m2_com = com{$&unit_m2}
+let sp_com = com{$&unit_sp}
 let itrim_ua = 1e6 * i(vmt)
 let ipre_ua = 1e6 * i(vmp)
 print vout_op vbn_op vbc_op itrim_ua ipre_ua
