@@ -5,8 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
-# Device sizes. M2 and the switches may still change, and the switch row
-# takes any width up to FINGER_MAX in one finger, wider ones in more rows.
+# Device sizes. M2 and the switches may still change. Both are folded into
+# fingers of at most FINGER_MAX, so that each switch drain is one inner row.
 M1_W = 3.4
 M1_L = 2.9
 RS_W = 1.41
@@ -15,7 +15,7 @@ M2_W = 8.0
 M2_L = 0.5
 SWITCH_W = 4.0
 SWITCH_L = 0.15
-FINGER_MAX = 4.2
+FINGER_MAX = 2.0
 
 POSITIONS = 33
 REFERENCE = 16
@@ -33,13 +33,19 @@ MARGIN = 4.5
 LANE_X = [0.45 + 0.95 * k for k in range(8)]
 MID_B, SRC_A, SRC_B, MID_A, N1_A, N2_A, N3_B, N2_B = range(8)
 
-# Channel tracks and buses: width and pitch. outp and outn run between vss
-# shields so that they see alike neighbours, and cal runs nearest the cells.
-BUS = (0.4, 1.6)
-BUS_ORDER = ["vss", "outn", "vss", "outp", "vss", "cal"]
+# Channel tracks: width and pitch
 MID_TRACK = (0.4, 0.8)
 SRC_TRACK = (0.6, 1.0)
 N2_TRACK = (1.0, 1.4)
+
+# Switch row: cell pitch, diffusion and mid riser in a cell, and the width and
+# pitch of the met4 buses. The buses run straight over the drains of SP, SC and
+# SN, with cal between outp and outn and no other met4 beside them.
+SWITCH_PITCH = 4.8
+DIFF_X = 1.95
+MID_X = 3.0
+BUS_WIDTH = 0.34
+BUS_PITCH = 4.5
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
@@ -47,7 +53,7 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 
 def unit_name(position):
@@ -263,19 +269,10 @@ def device_fingers(width):
     return fingers
 
 
-def switch_strips(nets):
-    """The three diffusion strips of a switch cell: M2, SC, and SP beside SN, each as (rows, gates), width, length."""
-    m2 = finger_rows(nets["com"], nets["mid"], nets["vbc"], device_fingers(M2_W))
-    sc = finger_rows(nets["cal"], nets["com"], nets["gc"], device_fingers(SWITCH_W))
-    sp_rows, sp_gates = finger_rows(nets["outp"], nets["com"], nets["gp"], device_fingers(SWITCH_W))
-    sn_rows, sn_gates = finger_rows(nets["outn"], nets["com"], nets["gn"], device_fingers(SWITCH_W))
-    pair = (sp_rows + sn_rows[::-1][1:], sp_gates + sn_gates[::-1])
-    return [(m2, M2_W / device_fingers(M2_W), M2_L), (sc, SWITCH_W / device_fingers(SWITCH_W), SWITCH_L),
-            (pair, SWITCH_W / device_fingers(SWITCH_W), SWITCH_L)]
+def draw_strip(drawing, x, y, rows, gates, width, length, spans={}):
+    """Diffusion from (x, y) upward with li rows and gates between; returns row and gate centres and the top.
 
-
-def draw_strip(drawing, x, y, rows, gates, width, length):
-    """Diffusion from (x, y) upward with rows of contacts and gates between; returns row and gate centres."""
+    spans limits the contacts of the rows that it names to an x range."""
     heights = [0.29 if index in (0, len(rows) - 1) else 0.40 for index in range(len(rows))]
     top = y + sum(heights) + length * len(gates)
     drawing.rect("diff", x, y, x + width, top)
@@ -289,109 +286,122 @@ def draw_strip(drawing, x, y, rows, gates, width, length):
             gate_centres.append(level + length / 2)
             drawing.rect("poly", x - 0.44 if length >= 0.27 else x - 0.11, level, x + width + 0.13, level + length)
             level += length
-    for centre in row_centres:
-        first, last = drawing.contacts("licon", x, x + width, centre)
+    for role, centre in zip(rows, row_centres):
+        if role in spans:
+            first, last = drawing.contacts("licon", *spans[role], centre)
+        else:
+            first, last = drawing.contacts("licon", x, x + width, centre)
         drawing.rect("li", first - 0.08, centre - 0.085, last + 0.08, centre + 0.085)
-        drawing.contacts("mcon", x, x + width, centre)
     for centre in gate_centres:
         drawing.rect("poly", x - 0.44, centre - 0.135, x - 0.11, centre + 0.135)
         drawing.rect("licon", x - 0.36, centre - 0.085, x - 0.19, centre + 0.085)
         drawing.rect("li", x - 0.36, centre - 0.18, x - 0.19, centre + 0.18)
         drawing.rect("mcon", x - 0.36, centre - 0.085, x - 0.19, centre + 0.085)
     drawing.rect("npc", x - 0.46, gate_centres[0] - 0.185, x - 0.09, gate_centres[-1] + 0.185)
-    return row_centres, gate_centres, top, (first - 0.06, last + 0.06)
+    return row_centres, gate_centres, top
 
 
 def draw_switch_cell(drawing, x, y, nets, stub_top, bus_y, lane_from=None):
-    """M2, SC, SP and SN of one position in a cell COLUMN wide from (x, y); returns its taps' centres and vbc's.
+    """M2 with SP, SC and SN above it, BUS_PITCH apart, in a cell SWITCH_PITCH wide from (x, y).
 
-    nets maps the cell's roles to net names, or every role to 'vss' in a dummy. bus_y gives the
-    centre of each bus below the cell: drain stubs go down to them, or up to stub_top where a
-    drain is no bus, and gate lines go up to stub_top. The mid lane comes up from lane_from."""
+    nets maps the cell's roles to net names, or every role to 'vss' in a dummy. Each drain goes up a
+    via stack to its bus in bus_y, or on met2 to stub_top where its net is no bus, and the gate lines
+    go up to stub_top. mid comes up from lane_from. Returns the drain rows' centres and the top tap's."""
     dummy = nets["mid"] == "vss"
-    diff_x = x + 2.4
-    com_x = diff_x + FINGER_MAX + 0.45
-    gate_line_x = {"gc": x + 1.55, "gp": x + 0.95, "gn": x + 0.35}
-    stub_x = {"mid": x + LANE_X[MID_A], "outp": diff_x + 0.2, "cal": diff_x + 2.0, "outn": diff_x + 3.8}
+    diff_x = x + DIFF_X
+    com_x = diff_x + FINGER_MAX + 0.25
+    mid_x = x + MID_X
+    drain_x = {"outp": diff_x + 0.35, "cal": diff_x + 1.0, "outn": diff_x + 1.65}
+    gate_line_x = {"gc": x + 1.15, "gp": x + 0.7, "gn": x + 0.25}
     bar_x = x + 1.0
-    rows_of = {role: [] for role in ("outp", "outn", "cal", "mid", "com")}
-    gate_rows = []
+    vbc_y = y + 1.25
 
-    # Strips bottom up: SP beside SN between two taps, then SC and M2
-    taps = [y + 0.5]
-    level = y + 1.3
-    strips = switch_strips({role: role for role in nets})
-    for index, ((rows, gates), width, length) in enumerate((strips[2], strips[1], strips[0])):
-        row_centres, gate_centres, top, (strip_x0, strip_x1) = draw_strip(
-            drawing, diff_x, level, rows, gates, width, length)
+    # Strips bottom up: M2, then SP, SC and SN under their buses
+    strips = [(finger_rows("com", "mid", "vbc", device_fingers(M2_W)), M2_W / device_fingers(M2_W), M2_L)]
+    for drain, gate in (("outp", "gp"), ("cal", "gc"), ("outn", "gn")):
+        strips.append((finger_rows(drain, "com", gate, device_fingers(SWITCH_W)),
+                       SWITCH_W / device_fingers(SWITCH_W), SWITCH_L))
+    rows_of = {role: [] for role in ("mid", "com", "outp", "cal", "outn")}
+    gate_rows = []
+    level = y + 1.9
+
+    # Contact the drains and mid only around their vias, which keeps their li short beside com
+    spans = {} if dummy else {role: (at - 0.35, at + 0.35) for role, at in dict(drain_x, mid=mid_x).items()}
+    for index, ((rows, gates), width, length) in enumerate(strips):
+        row_centres, gate_centres, top = draw_strip(drawing, diff_x, level, rows, gates, width, length, spans)
         for role, centre in zip(rows, row_centres):
             rows_of[role].append(centre)
-            x0, x1 = strip_x0, strip_x1
-            if role == "com" or dummy:
-                x1 = com_x + 0.16
-                drawing.via1(com_x, centre)
-            elif role in stub_x:
-                x0, x1 = min(x0, stub_x[role] - 0.16), max(x1, stub_x[role] + 0.16)
-                drawing.via1(stub_x[role], centre)
-            drawing.rect("met1", x0, centre - 0.13, x1, centre + 0.13)
-        for role, centre in zip(gates, gate_centres):
-            drawing.rect("met1", diff_x - 0.42, centre - 0.145, diff_x - 0.13, centre + 0.145)
-            gate_rows.append((role, centre))
-        if index == 0:
-            taps.append(top + 0.8)
-            top += 1.6
-        level = top + 0.65
-    devices_top = level - 0.65
-    vbc_y = devices_top + 0.7
-    taps.append(vbc_y + 1.0)
+        gate_rows += list(zip(gates, gate_centres))
+        level = top + 0.65 if index == 0 else level + BUS_PITCH
+    top_tap = top + 0.8
+    drains = {role: rows_of[role][0] for role in ("outp", "cal", "outn")}
 
-    # Join com on met2
-    com_rows = rows_of["com"] if not dummy else [centre for role in rows_of for centre in rows_of[role]]
-    drawing.rect("met2", com_x - 0.15, min(com_rows) - 0.185, com_x + 0.15, max(com_rows) + 0.185)
+    # Join com, or every row of a dummy, to the com column in li
+    joined = sorted(centre for role in rows_of for centre in rows_of[role]) if dummy else rows_of["com"]
+    for centre in joined:
+        drawing.rect("li", diff_x + 1.0, centre - 0.085, com_x + 0.1, centre + 0.085)
+        drawing.square("mcon", com_x, centre, 0.17)
+        drawing.rect("met1", com_x - 0.16, centre - 0.145, com_x + 0.16, centre + 0.145)
+        drawing.via1(com_x, centre)
+    column_top = (top_tap if dummy else max(joined)) + 0.185
+    drawing.rect("met2", com_x - 0.15, min(joined) - 0.185, com_x + 0.15, column_top)
+    lines_from = min(centre for role, centre in gate_rows if role != "vbc") - 0.3
     if dummy:
-        drawing.via1(com_x, taps[1])
+        drawing.via1(com_x, top_tap)
         gate_centres = [centre for _, centre in gate_rows]
-        drawing.rect("met1", bar_x, min(gate_centres) - 0.13, bar_x + 0.3, max(gate_centres) + 0.13)
+        drawing.rect("met1", bar_x, min(gate_centres) - 0.13, bar_x + 0.3, top_tap)
         for centre in gate_centres:
             drawing.rect("met1", bar_x, centre - 0.13, diff_x - 0.13, centre + 0.13)
-        return taps, vbc_y
 
-    # Mid comes over the buses on met4 and down to M2's sources, to keep it out of the stubs' way
-    mid_x, mid_rows = stub_x["mid"], rows_of["mid"]
+        # Give the last unit's com the gate lines that every other com has beside it
+        for line_x in gate_line_x.values():
+            drawing.rect("met2", line_x - 0.15, lines_from, line_x + 0.15, top_tap + 0.185)
+            drawing.via1(line_x, top_tap)
+        return drains, top_tap
+
+    # Bring mid up on met4 from its track to M2's mid column
+    mid_rows = rows_of["mid"]
     drawing.via3(mid_x, lane_from)
     drawing.rect("met4", mid_x - 0.2, lane_from - 0.2, mid_x + 0.2, min(mid_rows) + 0.2)
     drawing.via3(mid_x, min(mid_rows))
     drawing.rect("met3", mid_x - 0.25, min(mid_rows) - 0.25, mid_x + 0.25, min(mid_rows) + 0.25)
     drawing.via2(mid_x, min(mid_rows))
     drawing.rect("met2", mid_x - 0.15, min(mid_rows) - 0.185, mid_x + 0.15, max(mid_rows) + 0.185)
+    for centre in mid_rows:
+        drawing.square("mcon", mid_x, centre, 0.17)
+        drawing.rect("met1", mid_x - 0.16, centre - 0.145, mid_x + 0.16, centre + 0.145)
+        drawing.via1(mid_x, centre)
 
-    # Gates to vbc above M2 and to their lines
-    drawing.rect("met1", x - 0.05, vbc_y - 0.2, x + COLUMN + 0.05, vbc_y + 0.2)
+    # Tie M2's gates to vbc and the switch gates to their lines
+    drawing.rect("met1", x - 0.05, vbc_y - 0.2, x + SWITCH_PITCH + 0.05, vbc_y + 0.2)
     vbc_gates = [centre for role, centre in gate_rows if role == "vbc"]
-    drawing.rect("met1", bar_x, min(vbc_gates) - 0.13, bar_x + 0.3, vbc_y)
+    drawing.rect("met1", bar_x, vbc_y, bar_x + 0.3, max(vbc_gates) + 0.13)
     for role, centre in gate_rows:
         if role == "vbc":
             drawing.rect("met1", bar_x, centre - 0.13, diff_x - 0.13, centre + 0.13)
-            continue
-        line_x = gate_line_x[role]
-        drawing.rect("met1", line_x - 0.16, centre - 0.13, diff_x - 0.13, centre + 0.13)
-        drawing.via1(line_x, centre)
-        drawing.rect("met2", line_x - 0.15, centre - 0.16, line_x + 0.15, stub_top)
+        else:
+            drawing.rect("met1", gate_line_x[role] - 0.16, centre - 0.13, diff_x - 0.13, centre + 0.13)
+            drawing.via1(gate_line_x[role], centre)
+
+    # Run every gate line past every bus, so that outp and outn see the same crossings
+    for role, line_x in gate_line_x.items():
+        drawing.rect("met2", line_x - 0.15, lines_from, line_x + 0.15, stub_top)
         drawing.label("met2", nets[role], line_x, stub_top - 0.15)
 
-    # Drain stubs down to their bus, or up where the drain is no bus. The outp and
-    # outn stubs both span from the outn row to the lower of their two buses.
-    lowest = min(bus_y.get("outp", 0), bus_y.get("outn", 0)) - 0.185
-    for role in ("outp", "outn", "cal"):
-        rows = rows_of[role]
+    # Stack each drain up to its bus, or run it up on met2 where its net is no bus
+    for role, centre in drains.items():
+        drain = drain_x[role]
+        drawing.square("mcon", drain, centre, 0.17)
+        drawing.rect("met1", drain - 0.16, centre - 0.145, drain + 0.16, centre + 0.145)
         if nets[role] in bus_y:
-            top = max(rows_of["outn"] if role != "cal" else rows) + 0.185
-            bottom = lowest if role != "cal" else bus_y[nets[role]] - 0.185
-            drawing.rect("met2", stub_x[role] - 0.15, bottom, stub_x[role] + 0.15, top)
-            drawing.via2(stub_x[role], bus_y[nets[role]])
+            drawing.stack(drain, centre)
+            bus = bus_y[nets[role]]
+            drawing.rect("met3", drain - 0.17, min(centre, bus) - 0.36, drain + 0.17, max(centre, bus) + 0.36)
+            drawing.via3(drain, bus)
         else:
-            drawing.rect("met2", stub_x[role] - 0.15, min(rows) - 0.185, stub_x[role] + 0.15, stub_top)
-    return taps, vbc_y
+            drawing.via1(drain, centre)
+            drawing.rect("met2", drain - 0.15, centre - 0.185, drain + 0.15, stub_top)
+    return drains, top_tap
 
 
 # Whole array
@@ -402,6 +412,7 @@ def draw(path):
     width = 2 * MARGIN + columns * COLUMN
     column_x = lambda column: MARGIN + (column + 1) * COLUMN
     lane_x = lambda column, lane: column_x(column) + LANE_X[lane]
+    switch_x = lambda column: column_x(REFERENCE) + (column - REFERENCE) * SWITCH_PITCH
 
     # Vertical plan, bottom up
     n2_base = 1.0
@@ -478,7 +489,8 @@ def draw(path):
                                                          (n2_base, N2_TRACK, N2_A, N2_B, False)):
             y = track_y(base, pitch, position)
             ends = (lane_x(near, near_lane), lane_x(far, far_lane))
-            drawing.rect("met3", min(ends) - 0.165, y - pitch[0] / 2, max(ends) + 0.165, y + pitch[0] / 2)
+            reach = ends + ((switch_x(position) + MID_X,) if upward else ())
+            drawing.rect("met3", min(reach) - 0.165, y - pitch[0] / 2, max(reach) + 0.165, y + pitch[0] / 2)
             for x in ends:
                 drawing.via2(x, y)
                 if upward:
@@ -486,20 +498,12 @@ def draw(path):
                 else:
                     drawing.rect("met2", x - 0.15, y - 0.185, x + 0.15, array_base)
 
-    # Buses between shields, then the switch row
-    bus_names = BUS_ORDER
-    bus_y = [mid_base + POSITIONS * MID_TRACK[1] + BUS[1] * (index + 1) for index in range(len(bus_names))]
-    for name, y in zip(bus_names, bus_y):
-        x0, x1 = (0.5, width - 0.5) if name == "vss" else (column_x(0), column_x(POSITIONS))
-        drawing.rect("met3", x0, y - BUS[0] / 2, x1, y + BUS[0] / 2)
-        if name != "vss":
-            drawing.label("met3", name, x1 - 0.5, y)
-    buses = {name: y for name, y in zip(bus_names, bus_y) if name != "vss"}
-    switch_base = bus_y[-1] + BUS[1] - 0.5
+    # Switch row, its dummy cells first; their drain rows set the buses
+    switch_base = mid_base + POSITIONS * MID_TRACK[1] + 1.0
     dummy_nets = {role: "vss" for role in ("mid", "com", "vbc", "cal", "outp", "outn", "gp", "gn", "gc")}
     for column in (-1, POSITIONS):
-        taps, vbc_y = draw_switch_cell(drawing, column_x(column), switch_base, dummy_nets, 0, {})
-    row_top = taps[-1] + 0.25
+        buses, top_tap = draw_switch_cell(drawing, switch_x(column), switch_base, dummy_nets, 0, {})
+    row_top = top_tap + 0.25
     stub_top = row_top + 1.6
     for column in range(POSITIONS):
         name = unit_name(column)
@@ -508,22 +512,28 @@ def draw(path):
                 "gc": f"gc{suffix}", "outp": "outp", "outn": "outn", "cal": "cal"}
         if column == REFERENCE:
             nets.update(outp="vdda", outn="vdda", cal="ref")
-        draw_switch_cell(drawing, column_x(column), switch_base, nets, stub_top, buses,
+        draw_switch_cell(drawing, switch_x(column), switch_base, nets, stub_top, buses,
                          lane_from=track_y(mid_base, MID_TRACK, column))
-    drawing.label("met1", "vbc", column_x(0) + 0.2, vbc_y)
-    for y in taps:
-        drawing.tap_strip(column_x(-1) + 0.1, column_x(POSITIONS + 1) - 0.1, y, 0.5, width - 0.5)
+    drawing.label("met1", "vbc", switch_x(0) + 0.2, switch_base + 1.25)
+    for y in (switch_base + 0.5, top_tap):
+        drawing.tap_strip(switch_x(-1) + 0.1, switch_x(POSITIONS + 1) - 0.1, y, 0.5, width - 0.5)
         for x in (1.5, width - 1.5):
             drawing.stack(x, y)
 
+    # Buses from the first drain to the last
+    x0, x1 = switch_x(0) + DIFF_X, switch_x(POSITIONS - 1) + DIFF_X + FINGER_MAX
+    for name, y in buses.items():
+        drawing.rect("met4", x0, y - BUS_WIDTH / 2, x1, y + BUS_WIDTH / 2)
+        drawing.label("met4", name, x1 - 0.5, y)
+
     # Reference cell: its outp and outn drains go to vdda, its cal drain is ref
-    reference_x = column_x(REFERENCE) + 2.4
+    reference_x = switch_x(REFERENCE) + DIFF_X
     bridge_y = row_top + 0.8
-    for offset in (0.2, 3.8):
+    for offset in (0.35, 1.65):
         drawing.via2(reference_x + offset, bridge_y)
-    drawing.rect("met3", reference_x + 0.2 - 0.165, bridge_y - 0.25, reference_x + 3.8 + 0.165, bridge_y + 0.25)
-    drawing.label("met3", "vdda", reference_x + 1.0, bridge_y)
-    drawing.label("met2", "ref", reference_x + 2.0, stub_top - 0.15)
+    drawing.rect("met3", reference_x + 0.35 - 0.17, bridge_y - 0.25, reference_x + 1.65 + 0.17, bridge_y + 0.25)
+    drawing.label("met3", "vdda", reference_x + 0.5, bridge_y)
+    drawing.label("met2", "ref", reference_x + 1.0, stub_top - 0.15)
 
     # vss spines on both sides
     for x in (0.5, width - 2.5):
