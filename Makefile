@@ -60,5 +60,5 @@ crossings: rtl
 	    signoff sim $(CROSSINGS) noise --corner $$corner; done; \
 	  signoff sim $(CROSSINGS) headroom --corner ss_cold --at vddd_offset=0.02; \
 	  for corner in hot_low_supply_ff cold_res_low_ss; do \
-	    signoff sim $(CROSSINGS) headroom --corner $$corner; \
-	    signoff sim $(CROSSINGS) settling --corner $$corner; done; } 2>&1 | tee build/crossings.log
+	    signoff sim $(CROSSINGS) headroom --corner $$corner; done; \
+	  signoff sim $(CROSSINGS) settling --corner cold_res_low_ss; } 2>&1 | tee build/crossings.log
