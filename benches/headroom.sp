@@ -50,7 +50,7 @@ XRM1 r1d r1g r1s 0 sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd
 VR2G r2g 0 0
 VR2D r2d 0 0
 VR2S r2s 0 0
-XRM2 r2d r2g r2s 0 sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRM2 r2d r2g r2s 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VR3G r3g 0 0
 VR3D r3d 0 0
 VR3S r3s 0 0

@@ -11,7 +11,10 @@ XMB1Q0 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=
 XMB1Q1 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMB1Q2 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMB1Q3 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XMB2 ibias vbc bmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB2A ibias vbc bmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2B ibias vbc bmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2C ibias vbc bmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2D ibias vbc bmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbn filter, R*C^2 about 9e-15 with the array's gates
 XRF0 ibias filt1 vss sky130_fd_pr__res_high_po w=0.35 l=1005
@@ -102,7 +105,7 @@ XMPT3 itrim tgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as
 * about 80 mV above its Vdsat at ss_cold, and the five Rs replicas track src.
 XMPC0 vbc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC1 vbc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC vbc vbc csrc vss sky130_fd_pr__nfet_01v8 w=1 l=7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC vbc vbc csrc vss sky130_fd_pr__nfet_01v8 w=1 l=8.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRC0 csrc cres1 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
 XRC1 cres1 cres2 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
 XRC2 cres2 cres3 vss sky130_fd_pr__res_high_po w=1.41 l=72.6

@@ -16,16 +16,19 @@ XM1Q2 mid vbn src vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986
 XM1Q3 mid vbn src vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
 * Cascode at L 0.18 for its low Vdsat, which gives back at ss_cold the room that
-* the narrow switches take below com
-XM2 com vbc mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the narrow switches take below com. Four 2 um fingers, as drawn.
+XM2A com vbc mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2B com vbc mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2C com vbc mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2D com vbc mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Narrow switches hold com low enough that SP stays saturated at full scale with
 * ff devices, 1.71 V, 85 C and high resistors. A switch in triode there hangs com
 * on outp, which took settling to 5.25 ns.
 XSP outp gp com vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN outn gn com vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* SC keeps W 4, because the sense path was sized with its drains on cal.
-XSC cal gc com vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* SC matches them, so that com sits where it does in use while a unit is measured
+XSC cal gc com vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends unit_cell
 
 * Every terminal of a dummy is on vss. Only one dummy a side is kept here, and the
@@ -39,7 +42,7 @@ XM1Q3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986
 XM2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSP vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends unit_dummy
 
 .subckt unit_array vdda vss vbn vbc outp outn cal ref gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10
