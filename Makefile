@@ -5,7 +5,7 @@ CONFIG := signoff/virel.toml
 SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
-.PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine crossings clean
+.PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine calibration-seeds crossings clean
 
 all: deps rtl
 	@for bench in function calibration; do \
@@ -49,6 +49,19 @@ test: unit-test signoff
 
 calibration-nine: rtl
 	signoff sim $(CONFIG) calibration --corner tt --at votes=1
+
+# Calibration at tt on four more mismatch draws, outside CI. The log is kept in
+# build/calibration-seeds.log, every seed runs even after one fails, and the
+# target fails unless both rows are met on every seed.
+SEEDS := 1 2 3 4
+SEED_JOBS ?= 2
+calibration-seeds: rtl
+	@for seed in $(SEEDS); do \
+	  echo "== calibration at tt, seed $$seed"; \
+	  signoff sim $(CONFIG) calibration --corner tt --seed $$seed -j $(SEED_JOBS) \
+	    --out build/signoff/calibration_seed$$seed; \
+	done 2>&1 | tee build/calibration-seeds.log
+	@test "$$(grep -c '^row trim_.*, met on' build/calibration-seeds.log)" -eq $$((2 * $(words $(SEEDS))))
 
 clean:
 	rm -rf build

@@ -1,44 +1,144 @@
 * Trim loop on transistors
 .include macro.inc
 
-* clock, rising edges every 10 ns from 20 ns
-VCLK clk_src 0 PULSE(0 {vdd} 19.95n 0.1n 0.1n 4.9n 10n)
+* Sizing runs come first, each window a static state forced at the pins of
+* the idle sequencer. Windows 1 to 7 hold unit 0 on cal at codes 1 to 7 with
+* the probe near balance, window 8 steps the probe at code 4, windows 9 to 24
+* hold each stressed unit at code 4, and window 25 drives a test current into
+* unit 1's source. The comparator search then clocks the latch with unit 0 at
+* code 4 while the control steps the search probe.
+.param votes=0
+.param force={vdd/1k}
+.param begin=20n
+.param window=40n
+.param trim_step=150n
+.param scale_probe=100n
+.param gain_test=500n
+.param gain_probe=400n
+.param steps=9
+.param step_time=30n
+.param search={begin+25*window}
+.param start={search+steps*step_time+10n}
+.param shift={start+5310n+7680n*votes}
+.csparam begin_s={begin}
+.csparam window_s={window}
+.csparam trim_step_a={trim_step}
+.csparam scale_probe_set={scale_probe}
+.csparam gain_test_set={gain_test}
+.csparam gain_probe_set={gain_probe}
+.csparam steps={steps}
+.csparam step_time_s={step_time}
+.csparam search_s={search}
+.csparam walk_s={shift+200n}
+
+* Clock: two edges to load the drivers with d low, then rising edges every
+* 10 ns from 20 ns after the sizing runs
+VCLKA clk_burst 0 PULSE(0 {vdd} 5n 0.1n 0.1n 4.9n 10n 2)
+VCLKB clk_src clk_burst PULSE(0 {vdd} {start+19.95n} 0.1n 0.1n 4.9n 10n)
 RCLK clk_src clk 100
 
-* reset, then one trim started at the 30 ns edge, one vote a bit unless votes=1
-VRST rst_src 0 PWL(0 0 10n 0 10.1n {vdd})
+* reset until the sizing runs end, then one trim started at the 30 ns edge,
+* one vote a bit unless votes=1
+VRST rst_src 0 PWL(0 0 {start+10n} 0 {start+10.1n} {vdd})
 RRST rst_src rst_n 1k
-VCALSTART cal_start_src 0 PWL(0 0 24.95n 0 25.05n {vdd} 34.95n {vdd} 35.05n 0)
+VCALSTART cal_start_src 0 PWL(0 0 {start+24.95n} 0 {start+25.05n} {vdd} {start+34.95n} {vdd}
++ {start+35.05n} 0)
 RCALSTART cal_start_src cal_start 1k
 VCALVOTES cal_votes_src 0 {votes*vdd}
 RCALVOTES cal_votes_src cal_votes 1k
-.param votes=0
 
-* Give the odd units known errors from about -2.7% to +2.7% in steps of 0.36%, so
-* that every trim code is met by at least one unit whatever the comparator offset,
-* up to about 0.4%. Current driven into a unit's source lowers its current by about
-* gm*Rs/(1+gm*Rs) of it, and current drawn out raises it. Their true effect is read
-* from the walk below.
-IERR1 vdda xcore.xarray.xu1.src 659n
-IERR3 vdda xcore.xarray.xu3.src 571n
-IERR5 vdda xcore.xarray.xu5.src 483n
-IERR7 vdda xcore.xarray.xu7.src 395n
-IERR9 vdda xcore.xarray.xu9.src 307n
-IERR11 vdda xcore.xarray.xu11.src 220n
-IERR13 vdda xcore.xarray.xu13.src 132n
-IERR15 vdda xcore.xarray.xu15.src 44n
-IERR17 xcore.xarray.xu17.src 0 44n
-IERR19 xcore.xarray.xu19.src 0 132n
-IERR21 xcore.xarray.xu21.src 0 220n
-IERR23 xcore.xarray.xu23.src 0 307n
-IERR25 xcore.xarray.xu25.src 0 395n
-IERR27 xcore.xarray.xu27.src 0 483n
-IERR29 xcore.xarray.xu29.src 0 571n
-IERR31 xcore.xarray.xu31.src 0 659n
+* Force the sequencer's outputs during the sizing runs. Each source drives
+* vdd/1k into the pin behind the sequencer's 1 kOhm output, which the idle
+* sequencer holds low, and is zero, so open, from start on.
+IFCALEN 0 cal_en PWL(0 {force} {start} {force} {start+0.1n} 0)
+IFUUT0 0 uut0 PWL(0 {force} {begin+8*window} {force} {begin+8*window+0.1n} 0 {search} 0
++ {search+0.1n} {force} {start} {force} {start+0.1n} 0)
+IFUUT1 0 uut1 PWL(0 0 {begin+8*window} 0 {begin+8*window+0.1n} {force} {begin+9*window} {force}
++ {begin+9*window+0.1n} 0 {begin+24*window} 0 {begin+24*window+0.1n} {force} {begin+25*window}
++ {force} {begin+25*window+0.1n} 0)
+IFUUT3 0 uut3 PWL(0 0 {begin+9*window} 0 {begin+9*window+0.1n} {force} {begin+10*window} {force}
++ {begin+10*window+0.1n} 0)
+IFUUT5 0 uut5 PWL(0 0 {begin+10*window} 0 {begin+10*window+0.1n} {force} {begin+11*window} {force}
++ {begin+11*window+0.1n} 0)
+IFUUT7 0 uut7 PWL(0 0 {begin+11*window} 0 {begin+11*window+0.1n} {force} {begin+12*window} {force}
++ {begin+12*window+0.1n} 0)
+IFUUT9 0 uut9 PWL(0 0 {begin+12*window} 0 {begin+12*window+0.1n} {force} {begin+13*window} {force}
++ {begin+13*window+0.1n} 0)
+IFUUT11 0 uut11 PWL(0 0 {begin+13*window} 0 {begin+13*window+0.1n} {force} {begin+14*window}
++ {force} {begin+14*window+0.1n} 0)
+IFUUT13 0 uut13 PWL(0 0 {begin+14*window} 0 {begin+14*window+0.1n} {force} {begin+15*window}
++ {force} {begin+15*window+0.1n} 0)
+IFUUT15 0 uut15 PWL(0 0 {begin+15*window} 0 {begin+15*window+0.1n} {force} {begin+16*window}
++ {force} {begin+16*window+0.1n} 0)
+IFUUT17 0 uut17 PWL(0 0 {begin+16*window} 0 {begin+16*window+0.1n} {force} {begin+17*window}
++ {force} {begin+17*window+0.1n} 0)
+IFUUT19 0 uut19 PWL(0 0 {begin+17*window} 0 {begin+17*window+0.1n} {force} {begin+18*window}
++ {force} {begin+18*window+0.1n} 0)
+IFUUT21 0 uut21 PWL(0 0 {begin+18*window} 0 {begin+18*window+0.1n} {force} {begin+19*window}
++ {force} {begin+19*window+0.1n} 0)
+IFUUT23 0 uut23 PWL(0 0 {begin+19*window} 0 {begin+19*window+0.1n} {force} {begin+20*window}
++ {force} {begin+20*window+0.1n} 0)
+IFUUT25 0 uut25 PWL(0 0 {begin+20*window} 0 {begin+20*window+0.1n} {force} {begin+21*window}
++ {force} {begin+21*window+0.1n} 0)
+IFUUT27 0 uut27 PWL(0 0 {begin+21*window} 0 {begin+21*window+0.1n} {force} {begin+22*window}
++ {force} {begin+22*window+0.1n} 0)
+IFUUT29 0 uut29 PWL(0 0 {begin+22*window} 0 {begin+22*window+0.1n} {force} {begin+23*window}
++ {force} {begin+23*window+0.1n} 0)
+IFUUT31 0 uut31 PWL(0 0 {begin+23*window} 0 {begin+23*window+0.1n} {force} {begin+24*window}
++ {force} {begin+24*window+0.1n} 0)
+IFT0 0 t0 PWL(0 0 {begin} 0 {begin+0.1n} {force} {begin+1*window} {force} {begin+1*window+0.1n} 0
++ {begin+2*window} 0 {begin+2*window+0.1n} {force} {begin+3*window} {force} {begin+3*window+0.1n}
++ 0 {begin+4*window} 0 {begin+4*window+0.1n} {force} {begin+5*window} {force}
++ {begin+5*window+0.1n} 0 {begin+6*window} 0 {begin+6*window+0.1n} {force} {begin+7*window}
++ {force} {begin+7*window+0.1n} 0)
+IFT1 0 t1 PWL(0 0 {begin+1*window} 0 {begin+1*window+0.1n} {force} {begin+3*window} {force}
++ {begin+3*window+0.1n} 0 {begin+5*window} 0 {begin+5*window+0.1n} {force} {begin+7*window}
++ {force} {begin+7*window+0.1n} 0)
+IFT2 0 t2 PWL(0 0 {begin+3*window} 0 {begin+3*window+0.1n} {force} {start} {force} {start+0.1n} 0)
 
-* After the table is out, steer each unit alone to outp for two cycles
-* (edges from walk) to read its settled level.
-.param walk={6.4u+votes*7.7u}
+* latch clock for the comparator search, one decision at the end of each step
+IFCMP 0 cmp_clk PULSE(0 {force} {search+step_time-5n} 0.1n 0.1n 4.9n {step_time} {steps})
+
+* Probe sinks on the cal bus: near balance at each code, a step for the
+* scale at code 4, the expected fall of unit 1 in the gain window, and the
+* search probe that the control steps.
+IPROBE xcore.cal 0 PWL(0 {-3*trim_step} {begin+1*window} {-3*trim_step} {begin+1*window+0.1n}
++ {-2*trim_step} {begin+2*window} {-2*trim_step} {begin+2*window+0.1n} {-trim_step}
++ {begin+3*window} {-trim_step} {begin+3*window+0.1n} 0 {begin+4*window} 0 {begin+4*window+0.1n}
++ {trim_step} {begin+5*window} {trim_step} {begin+5*window+0.1n} {2*trim_step} {begin+6*window}
++ {2*trim_step} {begin+6*window+0.1n} {3*trim_step} {begin+7*window} {3*trim_step}
++ {begin+7*window+0.1n} {scale_probe} {begin+8*window} {scale_probe} {begin+8*window+0.1n} 0
++ {begin+24*window} 0 {begin+24*window+0.1n} {gain_probe} {begin+25*window} {gain_probe}
++ {begin+25*window+0.1n} 0)
+ISEARCH xcore.cal 0 0
+ITEST vdda xcore.xarray.xu1.src PWL(0 0 {begin+24*window} 0 {begin+24*window+0.1n} {gain_test}
++ {begin+25*window} {gain_test} {begin+25*window+0.1n} 0)
+
+* Stressed units, two to each code. Current driven into a unit's source
+* lowers its current by about gm*Rs/(1+gm*Rs) of it. The control sets each
+* source from the sizing runs, so that the unit lies in the middle of its
+* code whatever the reference unit and the comparator offset of this sample.
+IERR1 vdda xcore.xarray.xu1.src 0
+IERR3 vdda xcore.xarray.xu3.src 0
+IERR5 vdda xcore.xarray.xu5.src 0
+IERR7 vdda xcore.xarray.xu7.src 0
+IERR9 vdda xcore.xarray.xu9.src 0
+IERR11 vdda xcore.xarray.xu11.src 0
+IERR13 vdda xcore.xarray.xu13.src 0
+IERR15 vdda xcore.xarray.xu15.src 0
+IERR17 vdda xcore.xarray.xu17.src 0
+IERR19 vdda xcore.xarray.xu19.src 0
+IERR21 vdda xcore.xarray.xu21.src 0
+IERR23 vdda xcore.xarray.xu23.src 0
+IERR25 vdda xcore.xarray.xu25.src 0
+IERR27 vdda xcore.xarray.xu27.src 0
+IERR29 vdda xcore.xarray.xu29.src 0
+IERR31 vdda xcore.xarray.xu31.src 0
+
+* While the table shifts out, steer each unit alone to outp for two cycles
+* (edges from walk) to read its settled level. The driver clock runs again
+* from the end of the trim, and 20 cycles let the bias settle first.
+.param walk={shift+200n}
 VD0 d0_src 0 PWL(0 0 {walk-5.05n} 0 {walk-4.95n} {vdd} {walk+14.95n} {vdd} {walk+15.05n} 0)
 RD0 d0_src d0 500
 VD1 d1_src 0 PWL(0 0 {walk+14.95n} 0 {walk+15.05n} {vdd} {walk+34.95n} {vdd} {walk+35.05n} 0)
@@ -104,19 +204,98 @@ RD30 d30_src d30 500
 VD31 d31_src 0 PWL(0 0 {walk+614.95n} 0 {walk+615.05n} {vdd} {walk+634.95n} {vdd} {walk+635.05n} 0)
 RD31 d31_src d31 500
 
-* KLU and a 1 ns step limit cut the run time about fourfold against a
-* 50 ps limit, for less than 1 uV at the settled outputs. The bridges of the
-* co-simulation would otherwise force trtol down to 1.
+* KLU and a 5 ns step limit keep the run short. Against a 1 ns limit the
+* trim codes were the same and the settled outputs moved by less than 1 uV.
+* The bridges of the co-simulation would otherwise force trtol down to 1.
 .option klu
-.tran 1n {walk+645n} 0 1n
-.meas tran walk_start_s param='walk'
+.tran 1n {shift+980n} 0 5n
 .control
 set xtrtol=7
-save v(clk) v(table_data) v(table_valid) v(outp) v(vdda)
+save v(clk) v(table_data) v(table_valid) v(outp) v(vdda) v(xcore.pre_p) v(xcore.pre_n) v(cmp_out)
+
+* Run the sizing windows, then read each at its last nanosecond. No analysis
+* may come before the transient, because the co-simulated sequencer can run
+* only once in a run.
+stop when time > $&search_s
 run
+delete all
+let sense = v(xcore.pre_p) - v(xcore.pre_n)
+let code = 1
+while code le 7
+  set index = "$&code"
+  let at_s = begin_s + code * window_s - 1n
+  meas tran threshold_diff_v_$index find sense at=$&at_s
+  let threshold_probe_a_$index = (code - 4) * trim_step_a
+  let code = code + 1
+end
+let at_s = begin_s + 8 * window_s - 1n
+meas tran scale_diff_v find sense at=$&at_s
+let window = 9
+foreach unit 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31
+  let at_s = begin_s + window * window_s - 1n
+  meas tran unit_diff_v_$unit find sense at=$&at_s
+  let window = window + 1
+end
+let at_s = begin_s + 25 * window_s - 1n
+meas tran gain_diff_v find sense at=$&at_s
+let gain_unit = 1
+let scale_probe_a = scale_probe_set
+let gain_test_a = gain_test_set
+let gain_probe_a = gain_probe_set
+print threshold_probe_a_1 threshold_probe_a_2 threshold_probe_a_3 threshold_probe_a_4 > sizing.txt
+print threshold_probe_a_5 threshold_probe_a_6 threshold_probe_a_7 >> sizing.txt
+print threshold_diff_v_1 threshold_diff_v_2 threshold_diff_v_3 threshold_diff_v_4 >> sizing.txt
+print threshold_diff_v_5 threshold_diff_v_6 threshold_diff_v_7 >> sizing.txt
+print scale_probe_a scale_diff_v gain_unit gain_test_a gain_probe_a gain_diff_v >> sizing.txt
+print unit_diff_v_1 unit_diff_v_3 unit_diff_v_5 unit_diff_v_7 unit_diff_v_9 unit_diff_v_11 >> sizing.txt
+print unit_diff_v_13 unit_diff_v_15 unit_diff_v_17 unit_diff_v_19 unit_diff_v_21 >> sizing.txt
+print unit_diff_v_23 unit_diff_v_25 unit_diff_v_27 unit_diff_v_29 unit_diff_v_31 >> sizing.txt
+
+* Search the probe at which the latch flips, reading the decision at the end
+* of each step. A high cmp_out means that cal carries more than the
+* threshold, so the probe comes down.
 let logic_threshold_v = v(vdda)[0] / 2
+let probe = 0
+let span = 256n
+let step = 1
+while step le steps
+  let stop_s = search_s + step * step_time_s
+  stop when time > $&stop_s
+  resume
+  delete all
+  let decision = v(cmp_out)[length(v(cmp_out)) - 1]
+  if decision gt logic_threshold_v
+    let probe = probe - span
+  else
+    let probe = probe + span
+  end
+  alter isearch dc = $&probe
+  let span = span / 2
+  let step = step + 1
+end
+let comparator_probe_a = probe
+let comparator_range_a = 511n
+print comparator_probe_a comparator_range_a >> sizing.txt
+alter isearch dc = 0
+
+* Size the stressed units from the runs above, then trim. A failed sizing
+* leaves fewer words than three for each unit.
+setcs project = "$ROOT"
+set sizing = ( `python3 -c "import sys; sys.path.insert(0, sys.argv[1]); from virel import post; sys.exit(post.main(sys.argv[2:]))" $project calibration_stress --dir .` )
+if $#sizing ne 48
+  echo "Error: the stressed units could not be sized: $sizing"
+end
+let position = 3
+foreach unit 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31
+  alter ierr$unit dc = $sizing[$&position]
+  let position = position + 3
+end
+resume
+
+let walk_start_s = walk_s
 let walk_slot_s = 20n
-print logic_threshold_v walk_slot_s
+print logic_threshold_v walk_start_s walk_slot_s
 wrdata table.dat v(clk) v(table_data) v(table_valid) v(outp) v(vdda)
+rusage totiter traniter tranpoints trantime elapsed
 .endc
 .end

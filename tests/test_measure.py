@@ -190,3 +190,96 @@ def test_post_comparator_needs_every_threshold(tmp_path):
     (tmp_path / "run.log").write_text("".join(f"threshold_error_na_{code} = 0.1\n" for code in range(7)))
     with pytest.raises(measure.MeasureError):
         post.comparator(tmp_path)
+
+
+# Stressed units of the calibration bench
+def test_code_middles_known_thresholds():
+    thresholds = [(code - 4) * 0.75 + 0.1 for code in range(1, 8)]
+    expected = [(code - 3.5) * 0.75 + 0.1 for code in range(8)]
+    assert measure.code_middles(thresholds) == pytest.approx(expected, abs=1e-12)
+
+
+def test_code_middles_uneven_steps():
+    middles = measure.code_middles([0.0, 1.0, 3.0])
+    assert middles == pytest.approx([-0.75, 0.5, 2.0, 3.75])
+
+
+def test_code_middles_rejects_disorder_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.code_middles([0.0, 2.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.code_middles([0.0, math.nan, 1.0])
+
+
+def test_source_currents_known_answer():
+    middles = np.array([-3e-7, 0.0, 3e-7])
+    # A unit 100 nA above the middle of its code needs 125 nA driven in at a gain of 0.8
+    currents = measure.source_currents([1e-7, -2e-7], [1, 2], middles, 0.8)
+    assert currents == pytest.approx([1.25e-7, -6.25e-7], rel=1e-12)
+
+
+def test_source_currents_rejects_bad_gain_and_code():
+    with pytest.raises(measure.MeasureError):
+        measure.source_currents([0.0], [0], [0.0, 1.0], -0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.source_currents([0.0], [0], [0.0, 1.0], 1.6)
+    with pytest.raises(measure.MeasureError):
+        measure.source_currents([0.0], [2], [0.0, 1.0], 0.8)
+
+
+def _sizing_text(scale=0.2e6, gain=0.8, shift=-30e-9, missing=None):
+    """Figures that the calibration bench would write for a known sense path and known units."""
+    rng = np.random.default_rng(3)
+    preamp = np.array([(code - 4) * 150e-9 + 40e-9 for code in post.TRIM_THRESHOLDS]) + rng.normal(0, 1e-9, 7)
+    levels = rng.normal(0, 50e-9, len(post.STRESSED_UNITS))
+    probes = [(code - 4) * 150e-9 for code in post.TRIM_THRESHOLDS]
+    figures = {f"threshold_probe_a_{code}": probe for code, probe in zip(post.TRIM_THRESHOLDS, probes)}
+    figures |= {f"threshold_diff_v_{code}": scale * (probe - threshold)
+                for code, probe, threshold in zip(post.TRIM_THRESHOLDS, probes, preamp)}
+    figures |= {"scale_probe_a": 100e-9, "scale_diff_v": scale * (100e-9 - preamp[3])}
+    figures |= {f"unit_diff_v_{unit}": scale * (level - preamp[3]) for unit, level in zip(post.STRESSED_UNITS, levels)}
+    figures |= {"gain_unit": 1, "gain_test_a": 500e-9, "gain_probe_a": 400e-9,
+                "gain_diff_v": scale * (levels[0] - gain * 500e-9 + 400e-9 - preamp[3])}
+    figures["comparator_probe_a"] = preamp[3] + shift
+    figures["comparator_range_a"] = 511e-9
+    figures.pop(missing, None)
+    middles = measure.code_middles(preamp + shift)
+    placed = [middles[index // 2] for index in range(len(post.STRESSED_UNITS))]
+    return "".join(f"{name} = {value:.12e}\n" for name, value in figures.items()), levels, placed, gain
+
+
+def test_calibration_stress_places_units_mid_code(tmp_path):
+    text, levels, placed, gain = _sizing_text()
+    (tmp_path / "sizing.txt").write_text(text)
+    currents = list(post.calibration_stress(tmp_path).values())
+    # Each stressed unit, less what its source current takes, sits in the middle of its code
+    assert levels - gain * np.array(currents) == pytest.approx(placed, abs=1e-15)
+
+
+def test_calibration_stress_follows_the_comparator(tmp_path):
+    text, levels, placed, gain = _sizing_text(shift=60e-9)
+    (tmp_path / "sizing.txt").write_text(text)
+    currents = np.array(list(post.calibration_stress(tmp_path).values()))
+    assert levels - gain * currents == pytest.approx(placed, abs=1e-15)
+    assert placed[0] == pytest.approx(-450e-9 + 40e-9 - 75e-9 + 60e-9, abs=5e-9)
+
+
+def test_calibration_stress_missing_figure_fails(tmp_path, capsys):
+    text, *_ = _sizing_text(missing="gain_diff_v")
+    (tmp_path / "sizing.txt").write_text(text)
+    assert post.main(["calibration_stress", "--dir", str(tmp_path)]) == 1
+    assert "gain_diff_v" in capsys.readouterr().err
+
+
+def test_calibration_stress_rejects_search_at_its_end(tmp_path):
+    text, *_ = _sizing_text(shift=600e-9)
+    (tmp_path / "sizing.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        post.calibration_stress(tmp_path)
+
+
+def test_calibration_stress_rejects_inverted_preamplifier(tmp_path):
+    text, *_ = _sizing_text(scale=-0.2e6)
+    (tmp_path / "sizing.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        post.calibration_stress(tmp_path)

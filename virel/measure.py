@@ -156,3 +156,28 @@ def codes_missing(codes):
     """How many of the eight trim codes the table never uses."""
     table_entries_pct(codes)
     return TRIM_CODES - len(set(codes))
+
+
+def code_middles(thresholds):
+    """Middle of each trim code between increasing thresholds; the end codes extend half a mean step outside."""
+    edges = _finite(thresholds, "thresholds")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("need two or more thresholds in increasing order")
+    step = (edges[-1] - edges[0]) / (edges.size - 1)
+    edges = np.concatenate([[edges[0] - step], edges, [edges[-1] + step]])
+    return (edges[:-1] + edges[1:]) / 2
+
+
+def source_currents(levels, codes, middles, gain):
+    """Currents to drive into the units' sources that move each unit to the middle of its code.
+
+    Levels and middles are currents in one frame, and gain is the fall of a unit's current per ampere
+    driven into its source, which is gm*Rs/(1+gm*Rs) of a degenerated unit and so lies between 0 and 1.
+    """
+    levels = _finite(levels, "unit levels")
+    middles = _finite(middles, "code middles")
+    if not 0 < gain < 1:
+        raise MeasureError(f"a source current cannot move a unit by {gain:.3g} of itself")
+    if len(codes) != levels.size or any(code not in range(middles.size) for code in codes):
+        raise MeasureError("need one code inside the trim range for each unit")
+    return (levels - middles[list(codes)]) / gain

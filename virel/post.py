@@ -13,6 +13,8 @@ SAMPLE_AT_NS = 9.5
 SETTLE_BAND_V = 1.28e-3
 WALK_READ_BEFORE_S = 1e-9
 STREAM = Path("tests/cases/function_stream.txt")
+STRESSED_UNITS = tuple(range(1, 32, 2))
+TRIM_THRESHOLDS = range(1, 8)
 
 
 def _log(folder):
@@ -77,6 +79,54 @@ def settling(folder):
     return {"settle_up_ns": up * 1e9, "settle_down_ns": down * 1e9, "settle_ns": measure.worst([up, down], "max") * 1e9}
 
 
+def _sizing(folder):
+    """Bench currents for the stressed units from the sense-path runs at the start of the calibration bench.
+
+    Every quantity is a current relative to unit 0. The preamplifier is linear over the small differences
+    that its balancing probe leaves, so each output difference is read as a current through the scale run.
+    """
+    path = folder / "sizing.txt"
+    if not path.exists():
+        raise measure.MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    probes = measure.read_figures(text, [f"threshold_probe_a_{code}" for code in TRIM_THRESHOLDS])
+    diffs = measure.read_figures(text, [f"threshold_diff_v_{code}" for code in TRIM_THRESHOLDS])
+    scale_probe, scale_diff = measure.read_figures(text, ["scale_probe_a", "scale_diff_v"])
+    units = measure.read_figures(text, [f"unit_diff_v_{unit}" for unit in STRESSED_UNITS])
+    gain_unit, gain_probe, gain_test, gain_diff = measure.read_figures(
+        text, ["gain_unit", "gain_probe_a", "gain_test_a", "gain_diff_v"])
+    comparator_probe, comparator_range = measure.read_figures(text, ["comparator_probe_a", "comparator_range_a"])
+    if gain_unit not in STRESSED_UNITS or gain_test <= 0:
+        raise measure.MeasureError("the gain run needs a stressed unit and a positive test current")
+    if abs(comparator_probe) >= comparator_range:
+        raise measure.MeasureError("the comparator search ended at the end of its range")
+
+    # Scale the preamplifier from the probe step at code 4
+    middle = TRIM_THRESHOLDS.index(4)
+    scale = (scale_diff - diffs[middle]) / (scale_probe - probes[middle])
+    if not scale > 0:
+        raise measure.MeasureError(f"the preamplifier output falls as the cal current rises ({scale:.3g} V/A)")
+
+    # Place the thresholds, the units and the comparator in the frame of unit 0
+    preamp = np.array(probes) - np.array(diffs) / scale
+    levels = preamp[middle] + np.array(units) / scale
+    gain_level = levels[STRESSED_UNITS.index(int(gain_unit))]
+    gain = (gain_level + gain_probe - preamp[middle] - gain_diff / scale) / gain_test
+    shift = comparator_probe - preamp[middle]
+    thresholds = preamp + shift
+
+    # Two units a code, in the middle of the code
+    codes = [index // 2 for index in range(len(STRESSED_UNITS))]
+    currents = measure.source_currents(levels, codes, measure.code_middles(thresholds), gain)
+    return {"scale": scale, "gain": gain, "shift": shift, "thresholds": thresholds, "levels": levels,
+            "codes": codes, "currents": currents}
+
+
+def calibration_stress(folder):
+    """Current to drive into each stressed unit's source, read by the calibration bench before its trim."""
+    return {f"stress_current_a_{unit}": current for unit, current in zip(STRESSED_UNITS, _sizing(folder)["currents"])}
+
+
 def calibration(folder):
     """Table read from table_data against each unit's settled level on outp, taken in the same run."""
     threshold, start, slot = measure.read_figures(_log(folder), ["logic_threshold_v", "walk_start_s", "walk_slot_s"])
@@ -87,11 +137,20 @@ def calibration(folder):
     figures = {"trim_error_pct": measure.trim_error_pct(codes, levels), "codes_missing": measure.codes_missing(codes)}
     for unit, code in enumerate(codes):
         figures[f"trim_code_{unit}"] = code
+
+    # Record how the stressed units were placed
+    sizing = _sizing(folder)
+    figures["stress_gain"] = sizing["gain"]
+    figures["comparator_shift_na"] = 1e9 * sizing["shift"]
+    figures["stress_codes_moved"] = sum(codes[unit] != code for unit, code in zip(STRESSED_UNITS, sizing["codes"]))
+    for unit, current in zip(STRESSED_UNITS, sizing["currents"]):
+        figures[f"stress_current_na_{unit}"] = 1e9 * current
     return figures
 
 
 BENCHES = {"array_dc": array_dc, "noise": noise, "headroom": headroom, "driver": driver, "comparator": comparator,
-           "function": function, "settling": settling, "calibration": calibration}
+           "function": function, "settling": settling, "calibration": calibration,
+           "calibration_stress": calibration_stress}
 
 
 def main(argv=None):
