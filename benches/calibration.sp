@@ -49,9 +49,11 @@ RCALVOTES cal_votes_src cal_votes 1k
 
 * Force the sequencer's outputs during the sizing runs. Each source drives
 * vdd/1k into the pin behind the sequencer's 1 kOhm output, which the idle
-* sequencer holds low, and is zero, so open, from start on.
-IFCALEN 0 cal_en PWL(0 {force} {start} {force} {start+0.1n} 0)
-IFUUT0 0 uut0 PWL(0 {force} {begin+8*window} {force} {begin+8*window+0.1n} 0 {search} 0
+* sequencer holds low, and is zero, so open, from start on. Every source is
+* zero at the operating point too, because the forced state made dynamic
+* gmin stepping fail, and the fallback once left vbn at 8.7 V.
+IFCALEN 0 cal_en PWL(0 0 2n 0 2.1n {force} {start} {force} {start+0.1n} 0)
+IFUUT0 0 uut0 PWL(0 0 2n 0 2.1n {force} {begin+8*window} {force} {begin+8*window+0.1n} 0 {search} 0
 + {search+0.1n} {force} {start} {force} {start+0.1n} 0)
 IFUUT1 0 uut1 PWL(0 0 {begin+8*window} 0 {begin+8*window+0.1n} {force} {begin+9*window} {force}
 + {begin+9*window+0.1n} 0 {begin+24*window} 0 {begin+24*window+0.1n} {force} {begin+25*window}
@@ -102,7 +104,7 @@ IFCMP 0 cmp_clk PULSE(0 {force} {search+step_time-5n} 0.1n 0.1n 4.9n {step_time}
 * Probe sinks on the cal bus: near balance at each code, a step for the
 * scale at code 4, the expected fall of unit 1 in the gain window, and the
 * search probe that the control steps.
-IPROBE xcore.cal 0 PWL(0 {-3*trim_step} {begin+1*window} {-3*trim_step} {begin+1*window+0.1n}
+IPROBE xcore.cal 0 PWL(0 0 {begin} 0 {begin+0.1n} {-3*trim_step} {begin+1*window} {-3*trim_step} {begin+1*window+0.1n}
 + {-2*trim_step} {begin+2*window} {-2*trim_step} {begin+2*window+0.1n} {-trim_step}
 + {begin+3*window} {-trim_step} {begin+3*window+0.1n} 0 {begin+4*window} 0 {begin+4*window+0.1n}
 + {trim_step} {begin+5*window} {trim_step} {begin+5*window+0.1n} {2*trim_step} {begin+6*window}
@@ -211,7 +213,7 @@ RD31 d31_src d31 500
 .tran 1n {shift+980n} 0 5n
 .control
 set xtrtol=7
-save v(clk) v(table_data) v(table_valid) v(outp) v(vdda) v(xcore.pre_p) v(xcore.pre_n) v(cmp_out)
+save v(clk) v(table_data) v(table_valid) v(outp) v(vdda) v(xcore.pre_p) v(xcore.pre_n) v(cmp_out) v(xcore.vbn)
 
 * Run the sizing windows, then read each at its last nanosecond. No analysis
 * may come before the transient, because the co-simulated sequencer can run
@@ -294,7 +296,9 @@ resume
 
 let walk_start_s = walk_s
 let walk_slot_s = 20n
-print logic_threshold_v walk_start_s walk_slot_s
+let bias_start_v = v(xcore.vbn)[0]
+let supply_v = v(vdda)[0]
+print logic_threshold_v walk_start_s walk_slot_s bias_start_v supply_v
 wrdata table.dat v(clk) v(table_data) v(table_valid) v(outp) v(vdda)
 rusage totiter traniter tranpoints trantime elapsed
 .endc

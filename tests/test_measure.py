@@ -283,3 +283,10 @@ def test_calibration_stress_rejects_inverted_preamplifier(tmp_path):
     (tmp_path / "sizing.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         post.calibration_stress(tmp_path)
+
+
+def test_post_calibration_rejects_false_operating_point(tmp_path):
+    figures = {"logic_threshold_v": 0.855, "walk_start_s": 6.81e-6, "walk_slot_s": 2e-8, "bias_start_v": 8.7, "supply_v": 1.71}
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        post.calibration(tmp_path)

@@ -129,7 +129,10 @@ def calibration_stress(folder):
 
 def calibration(folder):
     """Table read from table_data against each unit's settled level on outp, taken in the same run."""
-    threshold, start, slot = measure.read_figures(_log(folder), ["logic_threshold_v", "walk_start_s", "walk_slot_s"])
+    threshold, start, slot, bias, supply = measure.read_figures(
+        _log(folder), ["logic_threshold_v", "walk_start_s", "walk_slot_s", "bias_start_v", "supply_v"])
+    if not 0 < bias < supply:
+        raise measure.MeasureError(f"vbn starts at {bias:.3g} V, outside the supply: a false operating point")
     time, clock, data, valid, outp, vdda = measure.read_columns(folder / "table.dat", 5)
     codes = measure.decode_table(time, clock, data, valid, threshold)
     instants = start + slot * np.arange(1, 33) - WALK_READ_BEFORE_S
