@@ -31,11 +31,13 @@
 .csparam search_s={search}
 .csparam walk_s={shift+200n}
 
-* Clock: two edges to load the drivers with d low, then rising edges every
-* 10 ns from 20 ns after the sizing runs
-VCLKA clk_burst 0 PULSE(0 {vdd} 5n 0.1n 0.1n 4.9n 10n 2)
-VCLKB clk_src clk_burst PULSE(0 {vdd} {start+19.95n} 0.1n 0.1n 4.9n 10n)
+* Clock: rising edges every 10 ns from 20 ns after the sizing runs. Two
+* edges before them load the drivers with d low. They come from a current
+* source into the pin, which with the 100 Ohm source resistor is the same
+* drive, because a source in series with the clock made gmin stepping fail.
+VCLK clk_src 0 PULSE(0 {vdd} {start+19.95n} 0.1n 0.1n 4.9n 10n)
 RCLK clk_src clk 100
+ICLKBURST 0 clk PULSE(0 {vdd/100} 5n 0.1n 0.1n 4.9n 10n 2)
 
 * reset until the sizing runs end, then one trim started at the 30 ns edge,
 * one vote a bit unless votes=1
