@@ -52,8 +52,9 @@ RCALVOTES cal_votes_src cal_votes 1k
 * Force the sequencer's outputs during the sizing runs. Each source drives
 * vdd/1k into the pin behind the sequencer's 1 kOhm output, which the idle
 * sequencer holds low, and is zero, so open, from start on. Every source is
-* zero at the operating point too, because the forced state made dynamic
-* gmin stepping fail, and the fallback once left vbn at 8.7 V.
+* zero at the operating point too, which is then the same as without the
+* sizing runs. A failed gmin stepping once left vbn at 8.7 V there, and the
+* 200 us filter held it through the trim.
 IFCALEN 0 cal_en PWL(0 0 2n 0 2.1n {force} {start} {force} {start+0.1n} 0)
 IFUUT0 0 uut0 PWL(0 0 2n 0 2.1n {force} {begin+8*window} {force} {begin+8*window+0.1n} 0 {search} 0
 + {search+0.1n} {force} {start} {force} {start+0.1n} 0)
