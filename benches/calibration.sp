@@ -116,29 +116,29 @@ IPROBE xcore.cal 0 PWL(0 0 {begin} 0 {begin+0.1n} {-3*trim_step} {begin+1*window
 + {begin+24*window} 0 {begin+24*window+0.1n} {gain_probe} {begin+25*window} {gain_probe}
 + {begin+25*window+0.1n} 0)
 ISEARCH xcore.cal 0 0
-ITEST vdda xcore.xarray.xu1.src PWL(0 0 {begin+24*window} 0 {begin+24*window+0.1n} {gain_test}
+ITEST vdda xcore.xarray.xu1_src PWL(0 0 {begin+24*window} 0 {begin+24*window+0.1n} {gain_test}
 + {begin+25*window} {gain_test} {begin+25*window+0.1n} 0)
 
 * Stressed units, two to each code. Current driven into a unit's source
 * lowers its current by about gm*Rs/(1+gm*Rs) of it. The control sets each
 * source from the sizing runs, so that the unit lies in the middle of its
 * code whatever the reference unit and the comparator offset of this sample.
-IERR1 vdda xcore.xarray.xu1.src 0
-IERR3 vdda xcore.xarray.xu3.src 0
-IERR5 vdda xcore.xarray.xu5.src 0
-IERR7 vdda xcore.xarray.xu7.src 0
-IERR9 vdda xcore.xarray.xu9.src 0
-IERR11 vdda xcore.xarray.xu11.src 0
-IERR13 vdda xcore.xarray.xu13.src 0
-IERR15 vdda xcore.xarray.xu15.src 0
-IERR17 vdda xcore.xarray.xu17.src 0
-IERR19 vdda xcore.xarray.xu19.src 0
-IERR21 vdda xcore.xarray.xu21.src 0
-IERR23 vdda xcore.xarray.xu23.src 0
-IERR25 vdda xcore.xarray.xu25.src 0
-IERR27 vdda xcore.xarray.xu27.src 0
-IERR29 vdda xcore.xarray.xu29.src 0
-IERR31 vdda xcore.xarray.xu31.src 0
+IERR1 vdda xcore.xarray.xu1_src 0
+IERR3 vdda xcore.xarray.xu3_src 0
+IERR5 vdda xcore.xarray.xu5_src 0
+IERR7 vdda xcore.xarray.xu7_src 0
+IERR9 vdda xcore.xarray.xu9_src 0
+IERR11 vdda xcore.xarray.xu11_src 0
+IERR13 vdda xcore.xarray.xu13_src 0
+IERR15 vdda xcore.xarray.xu15_src 0
+IERR17 vdda xcore.xarray.xu17_src 0
+IERR19 vdda xcore.xarray.xu19_src 0
+IERR21 vdda xcore.xarray.xu21_src 0
+IERR23 vdda xcore.xarray.xu23_src 0
+IERR25 vdda xcore.xarray.xu25_src 0
+IERR27 vdda xcore.xarray.xu27_src 0
+IERR29 vdda xcore.xarray.xu29_src 0
+IERR31 vdda xcore.xarray.xu31_src 0
 
 * While the table shifts out, steer each unit alone to outp for two cycles
 * (edges from walk) to read its settled level. The driver clock runs again

@@ -61,100 +61,100 @@ op
 
 * Name every probe literally, because signoff maps only literal inner-net
 * names onto the extracted array.
-let src0 = v(xarr.xu0.src)
+let src0 = v(xarr.xu0_src)
 let mid0 = v(xarr.xu0.mid)
 let com0 = v(xarr.xu0.com)
-let src1 = v(xarr.xu1.src)
+let src1 = v(xarr.xu1_src)
 let mid1 = v(xarr.xu1.mid)
 let com1 = v(xarr.xu1.com)
-let src2 = v(xarr.xu2.src)
+let src2 = v(xarr.xu2_src)
 let mid2 = v(xarr.xu2.mid)
 let com2 = v(xarr.xu2.com)
-let src3 = v(xarr.xu3.src)
+let src3 = v(xarr.xu3_src)
 let mid3 = v(xarr.xu3.mid)
 let com3 = v(xarr.xu3.com)
-let src4 = v(xarr.xu4.src)
+let src4 = v(xarr.xu4_src)
 let mid4 = v(xarr.xu4.mid)
 let com4 = v(xarr.xu4.com)
-let src5 = v(xarr.xu5.src)
+let src5 = v(xarr.xu5_src)
 let mid5 = v(xarr.xu5.mid)
 let com5 = v(xarr.xu5.com)
-let src6 = v(xarr.xu6.src)
+let src6 = v(xarr.xu6_src)
 let mid6 = v(xarr.xu6.mid)
 let com6 = v(xarr.xu6.com)
-let src7 = v(xarr.xu7.src)
+let src7 = v(xarr.xu7_src)
 let mid7 = v(xarr.xu7.mid)
 let com7 = v(xarr.xu7.com)
-let src8 = v(xarr.xu8.src)
+let src8 = v(xarr.xu8_src)
 let mid8 = v(xarr.xu8.mid)
 let com8 = v(xarr.xu8.com)
-let src9 = v(xarr.xu9.src)
+let src9 = v(xarr.xu9_src)
 let mid9 = v(xarr.xu9.mid)
 let com9 = v(xarr.xu9.com)
-let src10 = v(xarr.xu10.src)
+let src10 = v(xarr.xu10_src)
 let mid10 = v(xarr.xu10.mid)
 let com10 = v(xarr.xu10.com)
-let src11 = v(xarr.xu11.src)
+let src11 = v(xarr.xu11_src)
 let mid11 = v(xarr.xu11.mid)
 let com11 = v(xarr.xu11.com)
-let src12 = v(xarr.xu12.src)
+let src12 = v(xarr.xu12_src)
 let mid12 = v(xarr.xu12.mid)
 let com12 = v(xarr.xu12.com)
-let src13 = v(xarr.xu13.src)
+let src13 = v(xarr.xu13_src)
 let mid13 = v(xarr.xu13.mid)
 let com13 = v(xarr.xu13.com)
-let src14 = v(xarr.xu14.src)
+let src14 = v(xarr.xu14_src)
 let mid14 = v(xarr.xu14.mid)
 let com14 = v(xarr.xu14.com)
-let src15 = v(xarr.xu15.src)
+let src15 = v(xarr.xu15_src)
 let mid15 = v(xarr.xu15.mid)
 let com15 = v(xarr.xu15.com)
-let src16 = v(xarr.xu16.src)
+let src16 = v(xarr.xu16_src)
 let mid16 = v(xarr.xu16.mid)
 let com16 = v(xarr.xu16.com)
-let src17 = v(xarr.xu17.src)
+let src17 = v(xarr.xu17_src)
 let mid17 = v(xarr.xu17.mid)
 let com17 = v(xarr.xu17.com)
-let src18 = v(xarr.xu18.src)
+let src18 = v(xarr.xu18_src)
 let mid18 = v(xarr.xu18.mid)
 let com18 = v(xarr.xu18.com)
-let src19 = v(xarr.xu19.src)
+let src19 = v(xarr.xu19_src)
 let mid19 = v(xarr.xu19.mid)
 let com19 = v(xarr.xu19.com)
-let src20 = v(xarr.xu20.src)
+let src20 = v(xarr.xu20_src)
 let mid20 = v(xarr.xu20.mid)
 let com20 = v(xarr.xu20.com)
-let src21 = v(xarr.xu21.src)
+let src21 = v(xarr.xu21_src)
 let mid21 = v(xarr.xu21.mid)
 let com21 = v(xarr.xu21.com)
-let src22 = v(xarr.xu22.src)
+let src22 = v(xarr.xu22_src)
 let mid22 = v(xarr.xu22.mid)
 let com22 = v(xarr.xu22.com)
-let src23 = v(xarr.xu23.src)
+let src23 = v(xarr.xu23_src)
 let mid23 = v(xarr.xu23.mid)
 let com23 = v(xarr.xu23.com)
-let src24 = v(xarr.xu24.src)
+let src24 = v(xarr.xu24_src)
 let mid24 = v(xarr.xu24.mid)
 let com24 = v(xarr.xu24.com)
-let src25 = v(xarr.xu25.src)
+let src25 = v(xarr.xu25_src)
 let mid25 = v(xarr.xu25.mid)
 let com25 = v(xarr.xu25.com)
-let src26 = v(xarr.xu26.src)
+let src26 = v(xarr.xu26_src)
 let mid26 = v(xarr.xu26.mid)
 let com26 = v(xarr.xu26.com)
-let src27 = v(xarr.xu27.src)
+let src27 = v(xarr.xu27_src)
 let mid27 = v(xarr.xu27.mid)
 let com27 = v(xarr.xu27.com)
-let src28 = v(xarr.xu28.src)
+let src28 = v(xarr.xu28_src)
 let mid28 = v(xarr.xu28.mid)
 let com28 = v(xarr.xu28.com)
-let src29 = v(xarr.xu29.src)
+let src29 = v(xarr.xu29_src)
 let mid29 = v(xarr.xu29.mid)
 let com29 = v(xarr.xu29.com)
-let src30 = v(xarr.xu30.src)
+let src30 = v(xarr.xu30_src)
 let mid30 = v(xarr.xu30.mid)
 let com30 = v(xarr.xu30.com)
-let src31 = v(xarr.xu31.src)
+let src31 = v(xarr.xu31_src)
 let mid31 = v(xarr.xu31.mid)
 let com31 = v(xarr.xu31.com)
 

@@ -1,6 +1,8 @@
 * Unit current array
 
-.subckt unit_cell vss vbn vbc outp outn cal gp gn gc
+* Bring src out as a port, so that the array names it xuN_src in the schematic
+* as in its extraction, where benches reach it through the core
+.subckt unit_cell vss vbn vbc outp outn cal gp gn gc src
 * Source resistor, 17 kOhm for gm*Rs about 3.5 and 0.2% sigma, in four segments
 * for the common centroid. The model adds a head to every segment, so each is
 * 17.245 rather than 72.6/4 long: the four sum to the one l=72.6 resistor at tt, 27 C.
@@ -53,41 +55,41 @@ XSC vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4
 + gc28 gc29 gc30 gc31 gpr gnr gcr
 
 * units 0 to 31
-XU0 vss vbn vbc outp outn cal gp0 gn0 gc0 unit_cell
-XU1 vss vbn vbc outp outn cal gp1 gn1 gc1 unit_cell
-XU2 vss vbn vbc outp outn cal gp2 gn2 gc2 unit_cell
-XU3 vss vbn vbc outp outn cal gp3 gn3 gc3 unit_cell
-XU4 vss vbn vbc outp outn cal gp4 gn4 gc4 unit_cell
-XU5 vss vbn vbc outp outn cal gp5 gn5 gc5 unit_cell
-XU6 vss vbn vbc outp outn cal gp6 gn6 gc6 unit_cell
-XU7 vss vbn vbc outp outn cal gp7 gn7 gc7 unit_cell
-XU8 vss vbn vbc outp outn cal gp8 gn8 gc8 unit_cell
-XU9 vss vbn vbc outp outn cal gp9 gn9 gc9 unit_cell
-XU10 vss vbn vbc outp outn cal gp10 gn10 gc10 unit_cell
-XU11 vss vbn vbc outp outn cal gp11 gn11 gc11 unit_cell
-XU12 vss vbn vbc outp outn cal gp12 gn12 gc12 unit_cell
-XU13 vss vbn vbc outp outn cal gp13 gn13 gc13 unit_cell
-XU14 vss vbn vbc outp outn cal gp14 gn14 gc14 unit_cell
-XU15 vss vbn vbc outp outn cal gp15 gn15 gc15 unit_cell
-XU16 vss vbn vbc outp outn cal gp16 gn16 gc16 unit_cell
-XU17 vss vbn vbc outp outn cal gp17 gn17 gc17 unit_cell
-XU18 vss vbn vbc outp outn cal gp18 gn18 gc18 unit_cell
-XU19 vss vbn vbc outp outn cal gp19 gn19 gc19 unit_cell
-XU20 vss vbn vbc outp outn cal gp20 gn20 gc20 unit_cell
-XU21 vss vbn vbc outp outn cal gp21 gn21 gc21 unit_cell
-XU22 vss vbn vbc outp outn cal gp22 gn22 gc22 unit_cell
-XU23 vss vbn vbc outp outn cal gp23 gn23 gc23 unit_cell
-XU24 vss vbn vbc outp outn cal gp24 gn24 gc24 unit_cell
-XU25 vss vbn vbc outp outn cal gp25 gn25 gc25 unit_cell
-XU26 vss vbn vbc outp outn cal gp26 gn26 gc26 unit_cell
-XU27 vss vbn vbc outp outn cal gp27 gn27 gc27 unit_cell
-XU28 vss vbn vbc outp outn cal gp28 gn28 gc28 unit_cell
-XU29 vss vbn vbc outp outn cal gp29 gn29 gc29 unit_cell
-XU30 vss vbn vbc outp outn cal gp30 gn30 gc30 unit_cell
-XU31 vss vbn vbc outp outn cal gp31 gn31 gc31 unit_cell
+XU0 vss vbn vbc outp outn cal gp0 gn0 gc0 xu0_src unit_cell
+XU1 vss vbn vbc outp outn cal gp1 gn1 gc1 xu1_src unit_cell
+XU2 vss vbn vbc outp outn cal gp2 gn2 gc2 xu2_src unit_cell
+XU3 vss vbn vbc outp outn cal gp3 gn3 gc3 xu3_src unit_cell
+XU4 vss vbn vbc outp outn cal gp4 gn4 gc4 xu4_src unit_cell
+XU5 vss vbn vbc outp outn cal gp5 gn5 gc5 xu5_src unit_cell
+XU6 vss vbn vbc outp outn cal gp6 gn6 gc6 xu6_src unit_cell
+XU7 vss vbn vbc outp outn cal gp7 gn7 gc7 xu7_src unit_cell
+XU8 vss vbn vbc outp outn cal gp8 gn8 gc8 xu8_src unit_cell
+XU9 vss vbn vbc outp outn cal gp9 gn9 gc9 xu9_src unit_cell
+XU10 vss vbn vbc outp outn cal gp10 gn10 gc10 xu10_src unit_cell
+XU11 vss vbn vbc outp outn cal gp11 gn11 gc11 xu11_src unit_cell
+XU12 vss vbn vbc outp outn cal gp12 gn12 gc12 xu12_src unit_cell
+XU13 vss vbn vbc outp outn cal gp13 gn13 gc13 xu13_src unit_cell
+XU14 vss vbn vbc outp outn cal gp14 gn14 gc14 xu14_src unit_cell
+XU15 vss vbn vbc outp outn cal gp15 gn15 gc15 xu15_src unit_cell
+XU16 vss vbn vbc outp outn cal gp16 gn16 gc16 xu16_src unit_cell
+XU17 vss vbn vbc outp outn cal gp17 gn17 gc17 xu17_src unit_cell
+XU18 vss vbn vbc outp outn cal gp18 gn18 gc18 xu18_src unit_cell
+XU19 vss vbn vbc outp outn cal gp19 gn19 gc19 xu19_src unit_cell
+XU20 vss vbn vbc outp outn cal gp20 gn20 gc20 xu20_src unit_cell
+XU21 vss vbn vbc outp outn cal gp21 gn21 gc21 xu21_src unit_cell
+XU22 vss vbn vbc outp outn cal gp22 gn22 gc22 xu22_src unit_cell
+XU23 vss vbn vbc outp outn cal gp23 gn23 gc23 xu23_src unit_cell
+XU24 vss vbn vbc outp outn cal gp24 gn24 gc24 xu24_src unit_cell
+XU25 vss vbn vbc outp outn cal gp25 gn25 gc25 xu25_src unit_cell
+XU26 vss vbn vbc outp outn cal gp26 gn26 gc26 xu26_src unit_cell
+XU27 vss vbn vbc outp outn cal gp27 gn27 gc27 xu27_src unit_cell
+XU28 vss vbn vbc outp outn cal gp28 gn28 gc28 xu28_src unit_cell
+XU29 vss vbn vbc outp outn cal gp29 gn29 gc29 xu29_src unit_cell
+XU30 vss vbn vbc outp outn cal gp30 gn30 gc30 xu30_src unit_cell
+XU31 vss vbn vbc outp outn cal gp31 gn31 gc31 xu31_src unit_cell
 
 * Steer the reference unit's output path into vdda so that it only reaches ref.
-XUR vss vbn vbc vdda vdda ref gpr gnr gcr unit_cell
+XUR vss vbn vbc vdda vdda ref gpr gnr gcr xur_src unit_cell
 
 * dummy ring
 XD0 vss unit_dummy
