@@ -16,7 +16,9 @@ Unit array and bias
 
 **Noise frequency grid.** A decade grid of .noise stops at its last point below 6.25 MHz, which reads about 5% low in power. The noise bench integrates on a linear grid that ends exactly at 6.25 MHz.
 
-**Output capacitance over budget.** With 100 fF of estimated wire, ``outp`` carried 0.21 pF internally against the 0.15 pF of the settling budget. The wire estimate was cut to 50 fF (about 300 um of bus), which gives 0.158 pF, and the straps of the output loads add 5 fF. The estimate must be checked against the drawn array.
+**Output capacitance over budget.** With 100 fF of estimated wire, ``outp`` carried 0.21 pF internally against the 0.15 pF of the settling budget. The wire estimate was cut to 50 fF (about 300 um of bus), which gives 0.158 pF, and the straps of the output loads add 5 fF. The drawn array later replaced the estimate (see Layout of the array).
+
+**Bias cascode after the cascode change.** Once M2 was shortened to L 0.18 and drawn as four 2 um fingers, M1 kept only 46 mV of margin at ss_cold on the extracted array, because the short device needs more gate drive and the ``vbc`` diode still sat where it was set for L 0.5. The reference branch's cascode now equals M2 finger for finger, and the ``vbc`` diode grew from L 7 to L 8.3, which gives M1 67 mV and M2 66 mV at ss_cold.
 
 Switch driver
 -------------
@@ -56,7 +58,62 @@ Whole macro
 
 The margin left to ``trim_error`` is small, because the comparator offset (0.32% sigma at tt from the preamplifier pair and the latch) and the reference unit's own error (0.2%) move the whole trim range, while the extreme units sit 0.4% inside its ends.
 
-**Settling at the hot, low-supply crossing.** With ff devices, 1.71 V, 85 C and high resistors, ``make crossings`` gives 5.25 ns of settling against 5 ns, while the three corners of CI give 3.1 to 4.2 ns. The loads are largest there (about 1.17 kOhm), and the switches enter triode at full scale (-27 mV of margin), which the Virel architecture (Budgets, headroom) allows. No fix has been made yet, so the case stands in ``signoff/pending``.
+**Settling at the hot, low-supply crossing.** With ff devices, 1.71 V, 85 C and high resistors, settling took 5.25 ns against 5 ns (schematic), while the three corners of CI gave 3.1 to 4.2 ns. The output without current settled with a time constant of 0.51 ns (1.17 kOhm and 0.436 pF), but on the output that carried the 32 units SP left saturation 2.5 ns after the edge and ended 29 mV into triode. From there each on cell's ``com`` followed ``outp`` at a ratio of 0.36, an on cell loaded ``outp`` with 12.1 fF at 300 MHz against 2.3 fF for an off cell, and the time constant grew from 0.83 to 0.96 ns. ``com`` carries more than its 4 fF of wire (the cascode's drain and three switch sources), so the extra load was about 0.31 pF rather than the 0.14 pF estimated. SP and SN were narrowed to W 2, L 0.18, which holds ``com`` low enough that SP keeps 23 mV of margin at full scale there, and M2 went to L 0.18, whose lower Vdsat gives back room at ss_cold. Settling at the crossing is 4.16 ns on the schematic. Other sizes tried at the crossing, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SP, SN and M2 (W/L in um)
+     - Settling
+     - Margins SP, M2, M1 at the crossing
+     - Margins M2, M1 at ss_cold
+   * - 4/0.15 and 8/0.5 (first cut)
+     - 5.25 ns
+     - -28, 72, 79 mV
+     - 94, 84 mV
+   * - 2/0.15 and 8/0.5
+     - 4.39 ns
+     - 0.5, 30, 77 mV
+     - 45, 82 mV
+   * - 2/0.15 and 8/0.35
+     - 4.28 ns
+     - 0.5, 40, 84 mV
+     - 57, 82 mV
+   * - 1.5/0.15 and 12/0.18
+     - 4.17 ns
+     - 15, 35, 94 mV
+     - 51, 83 mV
+   * - 1.5/0.15 and 8/0.18
+     - 4.05 ns
+     - 15, 46, 75 mV
+     - 60, 68 mV
+   * - 1.5/0.18 and 6/0.18
+     - 3.99 ns
+     - 27, 30, 59 mV
+     - 52, 54 mV
+   * - 2/0.18 and 8/0.18 (chosen)
+     - 4.16 ns
+     - 21, 41, 75 mV
+     - 67, 68 mV
+
+No size met 4.5 ns and kept the first cut's margins at ss_cold, because ``com`` at the crossing sits about 100 mV above ``com`` at ss_cold for every size tried. The crossing is now a corner of ``signoff/virel.toml`` with the row ``settling_crossing``.
+
+**A cal switch unlike the output switches.** With SC left at W 4, L 0.15 beside the narrowed SP and SN, a unit parked on ``cal`` sat at another ``com`` level than in use, and ``trim_error`` at tt, sample 1 rose to 0.523%. Unit 18 (+0.06%) lies on a code threshold and flipped from code 4 to 3, which moved the table mean by 0.023% and took unit 29 past 0.5%. SC now matches SP and SN, which restores the earlier decisions. The ``cal`` bus is about 37 fF lighter for it, which widens the sense band and raises the decision noise by about 1.5%.
+
+Layout of the array
+-------------------
+
+**Bus capacitance of the first drawing.** The first drawing ran ``outp``, ``outn`` and ``cal`` on met3 between vss shields below the switch row, with met2 stubs of 7 to 10 um from every drain that crossed the other buses. Extraction gave 114 fF of wiring on ``outp`` and 96.5 fF on ``cal``, and settling at tt went from 3.21 ns on the schematic to 4.13 ns on the extracted array. The buses now run on met4 straight over the drain rows of the switch row, each drain reaches its bus through a via stack, the shields are gone, and the row pitch fell from 7.5 to 4.8 um. Wiring is 23.5 fF on ``outp`` and 22.9 fF on ``cal``.
+
+**Full-scale capacitance beyond the layout's reach.** With switches of W 4 and L 0.15, the devices alone put 122 to 128 fF on ``outp`` at full scale, because each on switch feeds its ``com`` node through to its drain. ``outp`` read 172.5 fF at ss_cold against the 160 fF budget whatever the wiring. The narrower switches that mend the hot, low-supply crossing bring it to 117 fF at worst.
+
+**A capacitance reading inflated at low frequency.** Below a few MHz ``vbc`` and the units' source nodes follow the output, which at full scale read as 14 to 30 fF of extra capacitance that a 5 ns step never sees. The ``array_cap`` bench reads at 10 MHz, where the figure is flat from 4 to 100 MHz.
+
+**Unequal neighbours.** The ``mid`` lane first ran beside the ``outp`` stub and put 31 fF on ``outp`` alone, and ``outp`` and ``outn`` saw different gate-line crossings. Every gate line now passes all three buses, and the dummy cells carry vss lines where the gate lines run, so the last unit's ``com`` sees the same neighbours as the others.
+
+**Grid and implant faults.** The M1 gate centre fell on a half grid step, which gave contact-width errors, and the implant gap in the switch row was 0.35 um against 0.38 um. The gate is snapped to the grid and the gap widened.
+
+**Probes built in control code.** The headroom bench built the names of the units' inner nets in a loop, which signoff cannot map onto the extracted array, so the run failed with missing vectors. Every probe is now written out literally, and the loop reads those vectors.
 
 Co-simulation and run time
 --------------------------

@@ -65,5 +65,20 @@ The Virel architecture was reviewed against the Virel specification before desig
    * - R11
      - Settling and unit sigma are required on the extracted array, but only a schematic configuration exists. An array that put 0.30 pF on each output would settle in 5.2 ns at ss and still pass on the schematic.
      - serious
-     - The drawn unit array gets a configuration of kind analog with DRC, LVS, and the ``unit_sigma`` and ``settling`` rows on its extracted netlist at the same limits and corners.
-     - Comes with the unit array's layout (pending).
+     - The unit array is drawn in common centroid by ``layout/unit_array.py`` and gets a configuration of kind analog (``signoff/virel_array.toml``) with DRC, LVS, a ``unit_sigma`` row and three capacitance rows on the array alone. The models configuration gives the array its layout key, so every bench simulates the extracted array.
+     - DRC, LVS and the array's rows in ``signoff/virel_array.toml``, and every row of ``signoff/virel.toml`` on the extracted array. The planted layout fault (unit 5's SC drain drawn onto ``outp``) is caught by LVS.
+   * - R13
+     - With 0.255% units and 21 uV of output noise the model gives about 79.7 dB with the trimmed table and 79.8 dB without it, so a dead trim passes the ``sndr`` row and even its stretch row.
+     - serious
+     - The model also runs a stressed array (units 0 to 7 at +2.5% and 8 to 15 at -2.5% of the measured range centre), and ``sndr_db`` is the worse of the two arrays.
+     - The ``model`` bench, which comes with the error model (pending), and the planted circuit fault that moves its figure (pending).
+   * - R14
+     - A twentyfold mismatch gives a best-fit INL near 0.15 LSB, so a model that returns half the INL passes ``inl_agreement`` in most seeds.
+     - serious
+     - The stressed INL case puts units 0 to 15 at +5% and 16 to 31 at -5% through bench current sources sized from a DC run (about 0.41 LSB).
+     - The ``inl`` bench, which comes with the error model (pending).
+   * - R15
+     - With ff devices, 1.71 V, 85 C and high resistors the switches were in triode at full scale (-27 mV), so every on cell's ``com`` hung on ``outp`` and settling took 5.25 ns against 5 ns.
+     - serious
+     - SP, SN and SC narrowed to W 2, L 0.18 and the cascode M2 shortened to L 0.18, which keeps the switches saturated there. The vbc diode was lengthened so that M1 and M2 share the room left at ss_cold.
+     - The corner ``hot_low_supply_ff`` is part of ``signoff/virel.toml``, where the project's row ``settling_crossing`` and the locked settling, noise and function rows hold on the extracted array. The ``headroom`` row at ss_cold keeps the cost in view.
