@@ -83,12 +83,12 @@ Performance
    * - Trim step and range
      - 0.75% of a unit current, codes 0 to 7 for -2.625% to +2.625%
 
-The figures measured under these conditions (settling, noise, headroom, sample error, power, unit sigma and trim error, each with its corner and the run that made it) are in the results table of the project's README. All of them come from the schematic, because the array is not drawn yet.
+The figures measured under these conditions (settling, noise, headroom, sample error, power, unit sigma and trim error, each with its corner and the run that made it) are in the results table of the project's README. They come from the extracted unit array with the other blocks as schematics, except where the README says otherwise.
 
 Plots
 -----
 
-Both plots were drawn by ``python3 -m virel.plots`` from the tt runs of the ``function`` and ``settling`` benches in ``signoff run signoff/virel.toml``, on the schematic.
+Both plots were drawn by ``python3 -m virel.plots`` from the tt runs of the ``function`` and ``settling`` benches in ``signoff run signoff/virel.toml``, on the schematic of the first cut, before the array was drawn.
 
 .. image:: function_tt.png
 

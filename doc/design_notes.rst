@@ -118,6 +118,13 @@ Layout of the array
 Co-simulation and run time
 --------------------------
 
+**A trim bench that could pass by chance.** The sixteen stressed units had fixed bench currents, so the reference unit's error and the comparator offset could push the extreme units out of the trim range. The stressed currents are now sized in the same run. A DC analysis before the transient stops the co-simulated sequencer (Icarus runs once per ngspice process), so the sizing uses 25 static windows of 40 ns at the start of the transient, forced at the idle sequencer's pins by current sources that are zero afterwards. The preamplifier balance misses the latch offset (about 0.17% sigma), which would still fail about 6.6% of samples, so a 9-step search with the real latch finds the flip point before the stressed units are placed. Two further failures were met on the way. A pulse source in series with the clock made gmin stepping fail at ss_cold, the operating point left ``vbn`` at 8.7 V, the filter held it through the trim and the entry error read 0.97%. The start-up clock edges now come from a current source, the forcing is zero at the operating point, and the post rejects a run whose ``vbn`` starts outside the supply. A smooth clock edge cut Newton iterations by 28% but broke the co-simulation with a time reversal in Icarus, so it was dropped.
+
+**A leaner driver that kicked the switch gates.** A driver of 20 MOSFETs in place of 25 cut the CPU time of a calibration run by a quarter and held the driver rows, but its clocked write header pushed charge onto the held switch gate at each falling edge. ``gp`` bumped by 14 mV and the output glitched by about 6 mV every cycle, so settling read 38 ns. The first driver, which isolates the gate behind a static inverter, is kept.
+
+**A bench source that missed the extracted net.** signoff maps inner-net names only under an instance of a listed cell, so the calibration bench's sources at ``xcore.xarray.xu1.src`` made new floating nodes once the array was extracted, and the operating point failed. ``unit_cell`` brings ``src`` out as a port, the array names it ``xuN_src`` in the schematic as in its extraction, and the benches use that name.
+
+
 **Port order of d_cosim.** The first node of a d_cosim port list drives the MSB of its Verilog vector, in both directions. The wrapper packs its vectors in the order that the decks list their nodes.
 
 **Icarus hangs on a wide port.** Under d_cosim, Icarus stops advancing once a Verilog port is wider than 32 bits, and ngspice never returns. The wrapper gives ``uut`` an output vector of its own and packs the other ten outputs in a second vector. Both are listed in the single output list of the instance, because the third list of d_cosim is for inout ports.

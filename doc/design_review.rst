@@ -60,13 +60,18 @@ The Virel architecture was reviewed against the Virel specification before desig
    * - R10
      - With units near 0.2% sigma and a 0.75% trim step, a stuck ``cmp_out`` gives all-equal codes, so every entry equals its unit's own error and passes 0.5% in about two thirds of samples. A working loop mostly ends in codes 2 to 5, so the ±2.6% trim range is never shown on transistors.
      - serious
-     - The calibration bench gives eight units known errors from about -2.8% to +2.8% with bench resistors at their sources, and a row of the project's own requires all eight codes in the table.
+     - The calibration bench gives sixteen units known errors through bench current sources at their sources, two in the middle of each code, sized from runs of the same sample (see R12), and a row of the project's own requires all eight codes in the table.
      - The ``trim_codes`` row beside ``trim_error``, at every corner and on both samples.
    * - R11
      - Settling and unit sigma are required on the extracted array, but only a schematic configuration exists. An array that put 0.30 pF on each output would settle in 5.2 ns at ss and still pass on the schematic.
      - serious
      - The unit array is drawn in common centroid by ``layout/unit_array.py`` and gets a configuration of kind analog (``signoff/virel_array.toml``) with DRC, LVS, a ``unit_sigma`` row and three capacitance rows on the array alone. The models configuration gives the array its layout key, so every bench simulates the extracted array.
      - DRC, LVS and the array's rows in ``signoff/virel_array.toml``, and every row of ``signoff/virel.toml`` on the extracted array. The planted layout fault (unit 5's SC drain drawn onto ``outp``) is caught by LVS.
+   * - R12
+     - The sixteen stressed units reached ±2.7% while the reference unit and the comparator offset move the trim range by about 0.48% (one sigma), so about 38% of samples would miss 0.5% with a correct circuit.
+     - serious
+     - Each stressed unit's current is sized in the same run: static windows at the start of the transient measure the sense-path thresholds, the preamplifier scale and each unit's response to a source current, a search with the real latch finds the comparator offset, and each unit is then placed in the middle of its code.
+     - ``trim_error`` and ``trim_codes`` at three corners on two samples, and ``make calibration-seeds`` (four more seeds at tt, eight samples, 0.31 to 0.40%, every code used, extracted array).
    * - R13
      - With 0.255% units and 21 uV of output noise the model gives about 79.7 dB with the trimmed table and 79.8 dB without it, so a dead trim passes the ``sndr`` row and even its stretch row.
      - serious
@@ -82,3 +87,8 @@ The Virel architecture was reviewed against the Virel specification before desig
      - serious
      - SP, SN and SC narrowed to W 2, L 0.18 and the cascode M2 shortened to L 0.18, which keeps the switches saturated there. The vbc diode was lengthened so that M1 and M2 share the room left at ss_cold.
      - The corner ``hot_low_supply_ff`` is part of ``signoff/virel.toml``, where the project's row ``settling_crossing`` and the locked settling, noise and function rows hold on the extracted array. The ``headroom`` row at ss_cold keeps the cost in view.
+   * - R16
+     - A calibration run took 11 to 14 CPU-minutes on one machine and 22 to 24 on another, so CI left no room for the extracted array on a two-core machine.
+     - serious
+     - The step limit went from 1 to 5 ns and the walk moved into the table shift-out. A leaner driver was tried and dropped (see the design notes).
+     - The README gives the measured CPU times (14.3 CPU-minutes a calibration run, 116.6 for the whole CI). The run is still over 10 CPU-minutes and stands in ``signoff/pending``.
