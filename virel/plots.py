@@ -1,11 +1,11 @@
-"""Draws the datasheet's plots from the runs of signoff sim."""
+"""Datasheet plots from a signoff run."""
 
 import argparse
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, post, stimulus
+from . import measure, post
 
 RUNS = Path("build/signoff/virel/spec")
 
@@ -21,45 +21,59 @@ def _figure():
     return plt, figure, axes
 
 
-def settling(folder, out):
+def _save(plt, figure, out):
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    print(f"wrote {out}")
+
+
+def _run(runs, bench, corner="tt"):
+    """The first run folder of a bench at a corner, a sample's where the bench has samples."""
+    folders = sorted(path for path in (runs / bench).glob(f"{corner}*") if path.is_dir())
+    if not folders:
+        raise measure.MeasureError(f"no run of {bench} at {corner} under {runs}")
+    return folders[0]
+
+
+def settling(runs, out):
+    folder = _run(runs, "settling")
     time, outp, outn = measure.read_columns(folder / "settling.dat", 2)
     plt, figure, axes = _figure()
     axes.plot(time * 1e9, (outn - outp) * 1e3, linewidth=1)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("v(outn) - v(outp) (mV)")
-    axes.set_title("Full-scale steps at tt (schematic)")
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    axes.set_title("Full-scale steps at tt, extracted array")
+    _save(plt, figure, out)
 
 
-def function(folder, out):
-    time, outp, outn, _, _ = measure.read_columns(folder / "function.dat", 4)
-    codes = np.loadtxt(post.STREAM, usecols=1, dtype=int)
-    recorded = np.arange(stimulus.WARMUP, len(codes))
-    instants = (stimulus.FIRST_EDGE_NS + recorded * stimulus.PERIOD_NS + post.SAMPLE_AT_NS) * 1e-9
+def trim_table(runs, out):
+    folder = _run(runs, "calibration")
+    codes, levels = post.trim_table(folder)
+    entries = measure.table_entries_pct(codes)
+    errors = 100 * (levels / levels.mean() - 1)
     plt, figure, axes = _figure()
-    axes.plot(time * 1e9, (outn - outp) * 1e3, linewidth=0.8, label="output")
-    axes.plot(instants * 1e9, measure.sample_at(time, outn - outp, instants) * 1e3, ".", markersize=4, label="samples")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("v(outn) - v(outp) (mV)")
-    axes.set_title("-6 dBFS error-feedback stream at 100 MS/s, tt (schematic)")
-    axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    units = np.arange(len(codes))
+    axes.plot(units, errors, "o", markersize=4, label="unit error (walk)")
+    axes.plot(units, entries - entries.mean(), "_", markersize=10, markeredgewidth=2, label="table entry")
+    axes.set_xlabel("unit")
+    axes.set_ylabel("error from array mean (%)")
+    axes.set_title(f"Trim table against unit errors, tt, {folder.name}, extracted array")
+    axes.legend(loc="lower right", fontsize=8)
+    _save(plt, figure, out)
+
+
+PLOTS = {"settling_tt": settling, "trim_table_tt": trim_table}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("--out", default="doc", type=Path, help="folder for the PNG files")
     parser.add_argument("--runs", default=RUNS, type=Path, help="the spec folder of a signoff run")
     args = parser.parse_args()
-    folder = Path(args.out)
-    for name, draw in (("settling", settling), ("function", function)):
-        run = args.runs / name / "tt"
-        print(f"drawing {name} from {run}")
-        draw(run, folder / f"{name}_tt.png")
+    for name, draw in PLOTS.items():
+        print(f"drawing {name} from {args.runs}")
+        draw(args.runs, args.out / f"{name}.png")
 
 
 if __name__ == "__main__":

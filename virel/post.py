@@ -127,8 +127,8 @@ def calibration_stress(folder):
     return {f"stress_current_a_{unit}": current for unit, current in zip(STRESSED_UNITS, _sizing(folder)["currents"])}
 
 
-def calibration(folder):
-    """Table read from table_data against each unit's settled level on outp, taken in the same run."""
+def trim_table(folder):
+    """Codes read from table_data, and each unit's settled level on outp from the walk of the same run."""
     threshold, start, slot, bias, supply = measure.read_figures(
         _log(folder), ["logic_threshold_v", "walk_start_s", "walk_slot_s", "bias_start_v", "supply_v"])
     if not 0 < bias < supply:
@@ -136,7 +136,12 @@ def calibration(folder):
     time, clock, data, valid, outp, vdda = measure.read_columns(folder / "table.dat", 5)
     codes = measure.decode_table(time, clock, data, valid, threshold)
     instants = start + slot * np.arange(1, 33) - WALK_READ_BEFORE_S
-    levels = measure.sample_at(time, vdda - outp, instants)
+    return codes, measure.sample_at(time, vdda - outp, instants)
+
+
+def calibration(folder):
+    """Table read from table_data against each unit's settled level on outp, taken in the same run."""
+    codes, levels = trim_table(folder)
     figures = {"trim_error_pct": measure.trim_error_pct(codes, levels), "codes_missing": measure.codes_missing(codes)}
     for unit, code in enumerate(codes):
         figures[f"trim_code_{unit}"] = code
