@@ -7,7 +7,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
 .PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine calibration-seeds \
-	crossings clean layout layout-picture plots
+	crossings clean layout layout-picture plots datasheet
 
 all: deps rtl layout
 	@for bench in function calibration; do \
@@ -52,6 +52,12 @@ layout-picture: build/layout/unit_array.gds
 # Datasheet plots from the last `make signoff`; the PNG files are committed
 plots: build/.plot-deps layout-picture
 	$(PYTHON) -m virel.plots --out doc
+
+# Results table of the datasheet from the last `make signoff`
+RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
+datasheet: plots
+	$(PYTHON) -m virel.results --run "$(RUN)" --out doc/results.rst \
+	  $(ARRAY_CONFIG)=build/signoff/virel_array/spec/values.csv $(CONFIG)=build/signoff/virel/spec/values.csv
 
 build/.plot-deps:
 	@mkdir -p $(dir $@)
