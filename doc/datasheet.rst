@@ -12,7 +12,53 @@ A trim starts with a one-cycle pulse on ``cal_start``. The sequencer raises ``ca
 
 A trim with one vote takes 625 cycles (6.25 us at 100 MHz) from ``cal_start`` to ``table_done``, and one with nine votes takes 1393 cycles. Allow 2 ms after power-up before a trim, because the ``vbn`` filter has a time constant of about 200 us.
 
-Code c of an entry stands for the unit error ``(c - 3.5) x 0.75 %`` relative to the reference unit plus the comparator's offset. Take the entries relative to their mean to remove that offset.
+Trim timing
+-----------
+
+Every phase of a trim is counted in cycles of ``clk`` from the cycle after the ``cal_start`` pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - One vote
+     - Nine votes
+     - What the macro does
+   * - start
+     - 16
+     - 16
+     - ``cal_en`` and ``cal_busy`` rise, the driver clock stops, the sense path settles
+   * - selection, per unit
+     - 4
+     - 4
+     - the unit under test is parked on the cal bus, trim code 4
+   * - each of three bits, per unit
+     - 3 + 1
+     - 3 + 9
+     - settling cycles, then comparisons with ``cmp_clk`` high in the first half of each
+   * - shift-out
+     - 96
+     - 96
+     - ``table_valid`` high, one table bit a cycle on ``table_data``
+   * - total, ``cal_start`` to ``table_done``
+     - 625
+     - 1393
+     - 6.25 us or 13.9 us at 100 MHz
+
+The outputs ``outp`` and ``outn`` carry the held data while the drivers are stopped, except that the unit under test is missing from them. Do not use the output during a trim.
+
+Table format and use
+--------------------
+
+The table arrives as 32 entries of 3 bits, entry 0 first and MSB first. Code c of entry i stands for the error of unit i against the reference unit, ``(c - 3.5) x 0.75 %`` of a unit current. The reference unit's own error and the comparator offset shift every entry alike, so convert the codes to errors relative to their mean before use:
+
+``e_i = (c_i - 3.5) x 0.0075 - mean over j of (c_j - 3.5) x 0.0075``, in units of one LSB.
+
+Inside the modulator, the quantizer output k selects k units by data-weighted averaging, starting at the pointer. Add the entries of the selected units to k to form the value that the loop feeds back, so that the loop sees the output that the units really deliver:
+
+``y = k + sum of e_i over the selected units``, and the error fed back is ``y - w`` for a quantizer input ``w``.
+
+The loop then shapes the known unit errors out of the band, and DWA shapes what the table misses. A table whose sign is reversed doubles the static error instead of cancelling it, which the error model shows as a loss of about 20 dB on a strongly mismatched array.
 
 Ports
 -----
