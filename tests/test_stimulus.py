@@ -1,20 +1,20 @@
-"""Tests of the modulator and the function bench's stimulus."""
+"""Tests of the function bench's stimulus."""
 
 import numpy as np
 
-from virel import modulator, stimulus
+from virel import model, stimulus
 
 
 def test_dwa_selects_count_and_rotate():
-    selects = modulator.dwa_selects([3, 30, 0, 32])
+    selects = model.dwa_selects([3, 30, 0, 32])
     assert list(selects.sum(axis=1)) == [3, 30, 0, 32]
     assert list(np.flatnonzero(selects[0])) == [0, 1, 2]
     assert list(np.flatnonzero(selects[1])) == sorted(unit % 32 for unit in range(3, 33))
 
 
 def test_error_feedback_stays_in_range_and_tracks_signal():
-    signal = modulator.sine(512, -6.0, 8, 512)
-    codes = modulator.error_feedback(signal)
+    signal = model.sine(512, -6.0, 8, 512)
+    codes, _ = model.modulate(signal, ntf=stimulus.STREAM_NTF)
     assert codes.min() >= 0 and codes.max() <= 32
     assert abs(np.mean(codes) - 16) < 0.1
     assert np.corrcoef(codes - 16, signal)[0, 1] > 0.8
@@ -22,8 +22,8 @@ def test_error_feedback_stays_in_range_and_tracks_signal():
 
 def test_error_feedback_shapes_noise_out_of_band():
     length = 4096
-    signal = modulator.sine(length, -6.0, 37, length)
-    error = modulator.error_feedback(signal) - 16 - signal
+    signal = model.sine(length, -6.0, 37, length)
+    error = model.modulate(signal, ntf=stimulus.STREAM_NTF)[0] - 16 - signal
     spectrum = np.abs(np.fft.rfft(error * np.hanning(length))) ** 2
     band = length // 16
     assert spectrum[1:band].sum() < 1e-3 * spectrum[band:].sum()
@@ -33,7 +33,7 @@ def test_stream_pwl_matches_selects():
     codes, selects = stimulus.stream()
     lines = stimulus.pwl_sources(selects)
     assert len(codes) == stimulus.WARMUP + stimulus.SAMPLES
-    assert len(lines) == 2 * modulator.UNITS
+    assert len(lines) == 2 * model.UNITS
     assert lines[0].startswith("VD0 d0_src 0 PWL(0 0 ")
 
 

@@ -85,6 +85,121 @@ def array_fragment(drive):
     return "\n".join(lines)
 
 
+def output_noise(name="output_noise"):
+    """Differential output noise from 10 kHz to 6.25 MHz at codes 16 and 32, in V rms, and one LSB of
+    the differential output in V, from the operating points at the two codes.
+
+    A noiseless test current into outp names the noise input. KLU breaks .noise, so the default solver
+    stays. The linear grid ends at the band edge, where a decade grid would stop short of it."""
+    drive = lambda index: f"u(v(code) - {index} - 0.5)"
+    names = ["noise_code16_v", "noise_code32_v", "output_code16_v", "output_code32_v"]
+    lines = [array_fragment(drive), "VCODE code 0 16", "CLOADP outp 0 0.3p", "CLOADN outn 0 0.3p",
+             "ITEST outp 0 dc 0 ac 1", ".control"]
+    for code in (16, 32):
+        lines += [
+            f"alter vcode dc = {code}",
+            "op",
+            "let output = v(outn) - v(outp)",
+            f'echo "output_code{code}_v = $&output"',
+            "noise v(outp, outn) itest lin 313 10k 6.25meg 1",
+            f'echo "noise_code{code}_v = $&onoise_total"',
+        ]
+    lines.append(".endc")
+    body = "\n".join(lines)
+    figures = run(name, body, names)
+    lsb = (figures["output_code32_v"] - figures["output_code16_v"]) / (UNITS / 2)
+    if not lsb > 0:
+        raise MeasureError(f"the output does not rise from code 16 to code 32 ({lsb:.3g} V a code)")
+    return figures["noise_code16_v"], figures["noise_code32_v"], lsb
+
+
+def sense_thresholds(reference, name="sense"):
+    """Current difference between the unit on cal and the reference unit at which the preamplifier
+    balances, at each trim code 0 to 7, and the trim DAC's level (ref less cal) at each code, in A.
+
+    Bench sinks of the reference unit's current stand in for the two units, so the run holds only the
+    bias mirror, the trim DAC and the preamplifier with its sense loads. The latch is left out: its
+    offset, divided by the preamplifier's gain, moves every threshold alike."""
+    span, step = 1.2e-6, 20e-9
+    lines = [
+        "VDDA vdda 0 {vdd}",
+        "IBIAS vdda ibias 20u",
+        "RIBIAS vdda ibias 10Meg",
+        "XBIAS vdda 0 ibias vbn vbc itrim ipre bias_mirror",
+        "VCALEN cal_en_src 0 {vdd}",
+        "RCALEN cal_en_src cal_en 200",
+    ]
+    for bit in range(3):
+        lines += [f"VT{bit} t{bit}_src 0 0", f"RT{bit} t{bit}_src t{bit} 200"]
+    lines += [
+        "XTRIM vdda 0 itrim cal_en t0 t1 t2 cal_dac ref_dac trim_dac",
+        "VMCAL cal cal_dac 0",
+        "VMREF ref ref_dac 0",
+        "XPRE vdda 0 ipre cal_en cal ref pre_p pre_n preamp",
+        f"IREF ref 0 {reference:.6e}",
+        f"ICAL cal 0 {reference:.6e}",
+        ".control",
+        "op",
+        "let high = v(vdda)",
+        'set high = "$&high"',
+    ]
+    for code in range(8):
+        lines += [f"alter vt{bit} dc = {'$high' if code >> bit & 1 else 0}" for bit in range(3)]
+        lines += [
+            f"dc ical {reference - span:.6e} {reference + span:.6e} {step:.3e}",
+            "meas dc balance when v(pre_p)=v(pre_n)",
+            f"let threshold = balance - {reference:.6e}",
+            f'echo "threshold_a_{code} = $&threshold"',
+            "let level = i(vmref)[0] - i(vmcal)[0]",
+            f'echo "trim_level_a_{code} = $&level"',
+        ]
+    lines.append(".endc")
+    names = [f"threshold_a_{code}" for code in range(8)] + [f"trim_level_a_{code}" for code in range(8)]
+    figures = run(name, "\n".join(lines), names)
+    return [figures[f"threshold_a_{code}"] for code in range(8)], [figures[f"trim_level_a_{code}"] for code in range(8)]
+
+
+def decision_noise(name="decision"):
+    """Noise of one comparison referred to the cal bus, in A rms, from .noise of the sense path.
+
+    Unit 0 is parked on cal and the reference unit on ref at trim code 4, the other units sit at mid
+    code, and the latch waits in its reset phase. The noise is integrated from 100 kHz, because slower
+    noise is nearly constant over a trim and so common to every entry."""
+    park = {"gp": ["glo"] + ["ghi"] * 15 + ["glo"] * 16, "gn": ["glo"] * 16 + ["ghi"] * 16,
+            "gc": ["ghi"] + ["glo"] * 31}
+    gates = " ".join(park["gp"] + park["gn"] + park["gc"])
+    body = f"""VDDA vdda 0 {{vdd}}
+IBIAS vdda ibias 20u
+RIBIAS vdda ibias 10Meg
+RGHI vdda ghi 200
+RGLO glo 0 200
+XARR vdda 0 vbn vbc outp outn cal ref {gates} glo glo ghi unit_array
+XBIAS vdda 0 ibias vbn vbc itrim ipre bias_mirror
+XLOAD vdda 0 outp outn output_load
+CLOADP outp 0 0.3p
+CLOADN outn 0 0.3p
+RCALEN vdda cal_en 200
+RT0 t0 0 200
+RT1 t1 0 200
+RT2 vdda t2 200
+XTRIM vdda 0 itrim cal_en t0 t1 t2 cal ref trim_dac
+XPRE vdda 0 ipre cal_en cal ref pre_p pre_n preamp
+RCLK cmp_clk 0 100
+XSA vdda 0 cmp_clk pre_p pre_n cmp_out strongarm
+CCMP cmp_out 0 5f
+.nodeset v(xsa.q)=0 v(xsa.qb)={{vdd}}
+ITEST 0 cal dc 0 ac 1
+.control
+ac lin 1 100k 100k
+let transimpedance = mag(v(pre_p) - v(pre_n))
+noise v(pre_p, pre_n) itest dec 20 100k 10G
+setplot noise2
+let comparison = onoise_total / ac1.transimpedance
+echo "decision_noise_a = $&comparison"
+.endc"""
+    return run(name, body, ["decision_noise_a"])["decision_noise_a"]
+
+
 def unit_currents(name="units", extra=""):
     """Each unit's current alone on outp and the reference unit's on ref, in A, from one DC sweep.
 

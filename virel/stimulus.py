@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from . import modulator
+from . import model
 
 WARMUP = 8
 SAMPLES = 64
@@ -11,19 +11,26 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 20.0
 EDGE_NS = 0.1
 
+# The committed stream was made with the loop's second coefficient at 4 + 2 - 1/4 - 1/64 - 1/256 + 1/512
+# (5.7324) instead of 5.7399, which moves two of the noise transfer function's zeros off the unit circle.
+# The function bench compares each sample with its own code, so the stream keeps these coefficients and
+# stays as committed.
+STREAM_NTF = (1.0, -(4 - 1 / 8 - 1 / 128 + 1 / 512), 4 + 2 - 1 / 4 - 1 / 64 - 1 / 256 + 1 / 512,
+              -(4 - 1 / 8 - 1 / 128 + 1 / 512), 1.0)
+
 
 def stream():
     """Codes and unit selects of a -6 dBFS sine, one period over the 64 recorded samples."""
-    signal = modulator.sine(WARMUP + SAMPLES, -6.0, 1, SAMPLES)
-    codes = modulator.error_feedback(signal)
-    return codes, modulator.dwa_selects(codes)
+    signal = model.sine(WARMUP + SAMPLES, -6.0, 1, SAMPLES)
+    codes, _ = model.modulate(signal, ntf=STREAM_NTF)
+    return codes, model.dwa_selects(codes)
 
 
 def pwl_sources(selects):
     """One PWL source a unit select. Each select changes at the falling clock edge ahead of the
     rising edge that latches it."""
     lines = []
-    for unit in range(modulator.UNITS):
+    for unit in range(model.UNITS):
         points, level = ["0 0"], 0
         for index, select in enumerate(selects[:, unit]):
             if select != level:
