@@ -14,7 +14,7 @@ def test_dwa_selects_count_and_rotate():
 
 def test_error_feedback_stays_in_range_and_tracks_signal():
     signal = model.sine(512, -6.0, 8, 512)
-    codes, _ = model.modulate(signal, ntf=stimulus.STREAM_NTF)
+    codes, _ = model.modulate(signal)
     assert codes.min() >= 0 and codes.max() <= 32
     assert abs(np.mean(codes) - 16) < 0.1
     assert np.corrcoef(codes - 16, signal)[0, 1] > 0.8
@@ -23,7 +23,7 @@ def test_error_feedback_stays_in_range_and_tracks_signal():
 def test_error_feedback_shapes_noise_out_of_band():
     length = 4096
     signal = model.sine(length, -6.0, 37, length)
-    error = model.modulate(signal, ntf=stimulus.STREAM_NTF)[0] - 16 - signal
+    error = model.modulate(signal)[0] - 16 - signal
     spectrum = np.abs(np.fft.rfft(error * np.hanning(length))) ** 2
     band = length // 16
     assert spectrum[1:band].sum() < 1e-3 * spectrum[band:].sum()

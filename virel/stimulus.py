@@ -11,18 +11,10 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 20.0
 EDGE_NS = 0.1
 
-# The committed stream was made with the loop's second coefficient at 4 + 2 - 1/4 - 1/64 - 1/256 + 1/512
-# (5.7324) instead of 5.7399, which moves two of the noise transfer function's zeros off the unit circle.
-# The function bench compares each sample with its own code, so the stream keeps these coefficients and
-# stays as committed.
-STREAM_NTF = (1.0, -(4 - 1 / 8 - 1 / 128 + 1 / 512), 4 + 2 - 1 / 4 - 1 / 64 - 1 / 256 + 1 / 512,
-              -(4 - 1 / 8 - 1 / 128 + 1 / 512), 1.0)
-
-
 def stream():
     """Codes and unit selects of a -6 dBFS sine, one period over the 64 recorded samples."""
     signal = model.sine(WARMUP + SAMPLES, -6.0, 1, SAMPLES)
-    codes, _ = model.modulate(signal, ntf=STREAM_NTF)
+    codes, _ = model.modulate(signal)
     return codes, model.dwa_selects(codes)
 
 
