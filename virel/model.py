@@ -1,8 +1,10 @@
 """Error model of Virel."""
 
+import json
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -24,6 +26,7 @@ STRESS_PCT = 2.5
 STRESSED_HIGH = range(0, 8)
 STRESSED_LOW = range(8, 16)
 DEFAULT_SEED = 1
+INPUTS_FILE = "model_inputs.json"
 
 # Noise transfer function of the OSR-8 design of Nonlinearity Correction for Multibit Delta-Sigma
 # DACs, Section III, with its two pairs of zeros in the band
@@ -177,19 +180,27 @@ def stressed_array(currents, reference, thresholds):
     return currents
 
 
-def array_sndr(currents, reference, thresholds, decision_noise, white, rng):
-    """SNDR of one array with the nine-vote table, the one-vote table, no table and the nine-vote table
-    reversed, each with the same output noise record white (LSB) added."""
+def array_outputs(currents, reference, thresholds, decision_noise, white, rng):
+    """Output records (LSB) of one array with the nine-vote table, the one-vote table, no table and the
+    nine-vote table reversed, each with the same output noise record white added, and the largest
+    error of the nine-vote table against the units' own errors (%)."""
     errors = unit_errors(currents)
     signal = sine(RECORD, SIGNAL_DBFS, SIGNAL_BIN, RECORD)
     differences = np.asarray(currents) - reference
     tables = {votes: table_lsb(trim_codes(differences, thresholds, decision_noise, votes, rng)) for votes in VOTES}
     cases = {"trimmed": tables[9], "one_vote": tables[1], "no_table": None, "reversed": -tables[9]}
-    result = {}
+    outputs = {}
     for case, table in cases.items():
         codes, pointers = modulate(signal, table)
-        result[case] = sndr_db(dac_output(codes, pointers, errors) + white)
-    result["table_error_pct"] = 100 * float(np.max(np.abs(tables[9] - errors)))
+        outputs[case] = dac_output(codes, pointers, errors) + white
+    return outputs, 100 * float(np.max(np.abs(tables[9] - errors)))
+
+
+def array_sndr(currents, reference, thresholds, decision_noise, white, rng):
+    """SNDR of each case of array_outputs, and the nine-vote table's largest error."""
+    outputs, table_error = array_outputs(currents, reference, thresholds, decision_noise, white, rng)
+    result = {case: sndr_db(output) for case, output in outputs.items()}
+    result["table_error_pct"] = table_error
     return result
 
 
@@ -200,6 +211,13 @@ def read_seed(text):
     if not text.strip().isdigit():
         raise MeasureError(f"SIGNOFF_SEED is not a whole number: {text!r}")
     return int(text)
+
+
+def noise_records(noise_lsb, seed):
+    """White output noise (LSB) whose in-band part is noise_lsb rms, and the random streams of the
+    two arrays' decisions, all from one seed."""
+    white_rng, own_rng, stressed_rng = (np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(3))
+    return noise_lsb * np.sqrt(OSR) * white_rng.standard_normal(RECORD), own_rng, stressed_rng
 
 
 def figures(inputs, seed):
@@ -221,9 +239,7 @@ def figures(inputs, seed):
         if not np.isfinite(value) or value <= 0:
             raise MeasureError(f"{name} is {value!r}, which no run of the blocks gives")
 
-    # Add white noise whose in-band part is the measured output noise
-    white_rng, own_rng, stressed_rng = (np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(3))
-    white = noise / lsb * np.sqrt(OSR) * white_rng.standard_normal(RECORD)
+    white, own_rng, stressed_rng = noise_records(noise / lsb, seed)
 
     print("running the loop on the sample's own array", flush=True)
     own = array_sndr(currents, reference, thresholds, decision, white, own_rng)
@@ -264,7 +280,11 @@ def main():
     try:
         seed = read_seed(os.environ.get("SIGNOFF_SEED"))
         print(f"model seed {seed}", flush=True)
-        result = figures(block_inputs(), seed)
+        inputs = block_inputs()
+        folder = os.environ.get("SIGNOFF_DIR")
+        if folder:
+            Path(folder, INPUTS_FILE).write_text(json.dumps({"seed": seed, **inputs}, indent=1) + "\n")
+        result = figures(inputs, seed)
     except (MeasureError, OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

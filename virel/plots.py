@@ -1,11 +1,12 @@
 """Datasheet plots from a signoff run."""
 
 import argparse
+import json
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, post
+from . import measure, model, post
 
 RUNS = Path("build/signoff/virel/spec")
 
@@ -63,7 +64,35 @@ def trim_table(runs, out):
     _save(plt, figure, out)
 
 
-PLOTS = {"settling_tt": settling, "trim_table_tt": trim_table}
+def spectrum(runs, out):
+    folder = _run(runs, "model")
+    inputs = json.loads((folder / model.INPUTS_FILE).read_text())
+    thresholds = np.asarray(inputs["thresholds"])
+    noise = max(inputs["noise_code16"], inputs["noise_code32"]) / inputs["lsb"]
+    white, _, rng = model.noise_records(noise, inputs["seed"])
+    currents = model.stressed_array(inputs["currents"], inputs["reference"], thresholds)
+    outputs, _ = model.array_outputs(currents, inputs["reference"], thresholds, inputs["decision_noise"], white, rng)
+
+    # Scale each spectrum so that the signal bin reads its level in dBFS
+    window = np.hanning(model.RECORD)
+    frequency = np.fft.rfftfreq(model.RECORD, 1 / 100e6)
+    plt, figure, axes = _figure()
+    for case, label in (("no_table", "no table"), ("trimmed", "nine-vote table")):
+        power = np.abs(np.fft.rfft((outputs[case] - outputs[case].mean()) * window)) ** 2
+        level = 10 * np.log10(power / power[model.SIGNAL_BIN]) + model.SIGNAL_DBFS
+        axes.semilogx(frequency[1:] / 1e6, level[1:], linewidth=0.6,
+                      label=f"{label}, SNDR {model.sndr_db(outputs[case]):.1f} dB")
+    axes.axvline(100 / (2 * model.OSR), color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlim(0.01, 50)
+    axes.set_ylim(-160, 0)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("level (dBFS, Hann window)")
+    axes.set_title(f"Model, stressed array at -6 dBFS, tt, {folder.name}")
+    axes.legend(loc="upper left", fontsize=8)
+    _save(plt, figure, out)
+
+
+PLOTS = {"spectrum_tt": spectrum, "settling_tt": settling, "trim_table_tt": trim_table}
 
 
 def main():
