@@ -130,3 +130,10 @@ Co-simulation and run time
 **Icarus hangs on a wide port.** Under d_cosim, Icarus stops advancing once a Verilog port is wider than 32 bits, and ngspice never returns. The wrapper gives ``uut`` an output vector of its own and packs the other ten outputs in a second vector. Both are listed in the single output list of the instance, because the third list of d_cosim is for inout ports.
 
 **Run time of the whole macro.** A transient with ``tstep`` of 10 ps took 60 CPU seconds for 120 ns of the macro, because ngspice caps the time step at ``tstep``. With a 1 ns cap, KLU, and ``xtrtol`` set so that the bridges no longer force ``trtol`` down to 1, the same run takes 15 s, and the settled outputs move by less than 1 uV. Device bypass cut another half but moved settled outputs by up to 0.75 mV, so it is not used.
+
+Error model
+-----------
+
+**A loop coefficient off by 0.0075.** The first modulator wrote the NTF's middle coefficient as the shift-and-add sum 4 + 2 - 1/4 - 1/64 - 1/256 + 1/512, which is 5.7324 against the 5.7399 of Nonlinearity Correction for Multibit Delta-Sigma DACs (Section III). Two of the four zeros then left the unit circle, and the ideal loop gave 76.8 dB at -6 dBFS. The model uses the paper's coefficients, which put all four zeros in the band and give 89.8 dB, and the function bench's stream was made again with them. The function bench still met its rows at tt (0.00021 LSB, 1.65 mW, `signoff sim`, extracted array).
+
+**A vector of a finished analysis.** The first sense-path deck used a vector of its operating point in ``alter`` after a ``dc`` run, which belongs to an older plot, so ngspice stopped. The supply value is kept in a control variable instead.
