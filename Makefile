@@ -7,7 +7,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
 .PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine calibration-seeds \
-	crossings clean layout layout-picture
+	crossings clean layout layout-picture flow
 
 all: deps rtl layout
 	@for bench in function calibration; do \
@@ -48,6 +48,10 @@ build/.layout-deps:
 # The picture is committed; redraw it after a change to the layout
 layout-picture: build/layout/unit_array.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/unit_array_layout.png
+
+# Sequencer through the stock OpenROAD flow, run in build/flow
+flow:
+	flow/run.sh
 
 stimulus:
 	$(PYTHON) -m virel.stimulus --out tests/cases
