@@ -7,7 +7,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
 .PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine calibration-seeds \
-	crossings clean layout layout-picture plots datasheet
+	crossings clean layout layout-picture plots datasheet flow
 
 all: deps rtl layout
 	@for bench in function calibration; do \
@@ -63,6 +63,10 @@ build/.plot-deps:
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m pip install -q numpy matplotlib
 	@touch $@
+
+# Sequencer through the stock OpenROAD flow, run in build/flow
+flow:
+	flow/run.sh
 
 stimulus:
 	$(PYTHON) -m virel.stimulus --out tests/cases
