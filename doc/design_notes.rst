@@ -137,3 +137,12 @@ Error model
 **A loop coefficient off by 0.0075.** The first modulator wrote the NTF's middle coefficient as the shift-and-add sum 4 + 2 - 1/4 - 1/64 - 1/256 + 1/512, which is 5.7324 against the 5.7399 of Nonlinearity Correction for Multibit Delta-Sigma DACs (Section III). Two of the four zeros then left the unit circle, and the ideal loop gave 76.8 dB at -6 dBFS. The model uses the paper's coefficients, which put all four zeros in the band and give 89.8 dB, and the function bench's stream was made again with them. The function bench still met its rows at tt (0.00021 LSB, 1.65 mW, `signoff sim`, extracted array).
 
 **A vector of a finished analysis.** The first sense-path deck used a vector of its operating point in ``alter`` after a ``dc`` run, which belongs to an older plot, so ngspice stopped. The supply value is kept in a control variable instead.
+
+Sequencer flow
+--------------
+
+**A keyword as an instance name.** Synthesis through ``read_slang`` stopped on a clock-gate instance named ``cell``, which is a SystemVerilog keyword. The instance is named ``icg``.
+
+**Delay buffers that ran while idle.** With the comparator's clock gate on the raw clock, clock tree synthesis put eight ``clkbuf_16`` delay buffers ahead of it to balance it against the register tree, and they toggled even when the sequencer was idle, so idle power read 0.23 mW. The comparator gate now takes its clock from the idle gate's output, the buffers are gone and idle power is 2.7 uW at tt.
+
+**Outputs decoded from the state.** ``uut``, ``trim``, ``cal_en`` and ``clk_en`` were decoded from the state by gates, which can glitch once synthesised and park a unit for a moment. Every output is now loaded from the next state into a flip-flop. An Icarus run of the old and the new RTL side by side with random ``cmp_out`` (a one-vote trim, a nine-vote trim and a reset during a trim), compared 1 ns after each of 6,663 clock edges, showed no difference.
