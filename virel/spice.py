@@ -112,3 +112,49 @@ echo "ref_a = $&value"
 .endc"""
     figures = run(name, body, names)
     return [figures[f"unit_a_{index}"] for index in range(UNITS)], figures["ref_a"]
+
+
+def array_levels(name="levels", extra="", control="", names=()):
+    """Each unit's current alone, the reference unit's, and the outp current at codes 0 to 32, from one deck.
+
+    Code k steers units 0 to k-1 to outp. Each unit fades in over most of the step before the
+    point that turns it on (while the previous unit fades out in the select sweep), and both sweeps
+    take 20 points a step. On the extracted array this takes about half the time of the sharper
+    ramp of unit_currents, because fewer points fall back to gmin stepping. control holds more
+    control lines, run after both sweeps, that echo the figures in names. Returns the 32 unit
+    currents, the reference unit's, the 33 levels and a dict of those figures."""
+    select = lambda index: f"max(0, min(1, 1.125 - 1.25 * abs(v(sel) - {index})))"
+    thermometer = lambda index: f"max(0, min(1, 1.25 * (v(code) - {index}) - 0.125))"
+    drive = lambda index: f"max({select(index)}, {thermometer(index)})"
+    unit_names = [f"unit_a_{index}" for index in range(UNITS)]
+    level_names = [f"level_a_{code}" for code in range(UNITS + 1)]
+    body = f"""{array_fragment(drive)}
+{extra}
+VSEL sel 0 -10
+VCODE code 0 0
+.option klu
+.control
+dc vsel 0 {UNITS - 1} 0.05
+let unit = i(vip)
+let reference = i(vir)
+let k = 0
+while k < {UNITS}
+  let value = unit[20 * k]
+  echo "unit_a_$&k = $&value"
+  let k = k + 1
+end
+let value = reference[0]
+echo "ref_a = $&value"
+dc vcode 0 {UNITS} 0.05
+let level = i(vip)
+let k = 0
+while k <= {UNITS}
+  let value = level[20 * k]
+  echo "level_a_$&k = $&value"
+  let k = k + 1
+end
+{control}
+.endc"""
+    figures = run(name, body, unit_names + ["ref_a"] + level_names + list(names))
+    return ([figures[key] for key in unit_names], figures["ref_a"], [figures[key] for key in level_names],
+            {key: figures[key] for key in names})
