@@ -112,20 +112,27 @@ def test_sources_reach_every_unit():
     assert lines[31] == "ISTRESS31 vdda xarr.xu31_src 31"
 
 
+def fake_deck(decks, points=(621, 641)):
+    """Stand-in for one ngspice run that keeps the deck and numbers the figures in order."""
+
+    def run(name, body, names, timeout=600):
+        decks[name] = body
+        figures = {key: index * 1e-6 for index, key in enumerate(names)}
+        figures.update(select_points=points[0], code_points=points[1])
+        return figures
+
+    return run
+
+
 def test_array_levels_drive_and_readout(monkeypatch):
     print("drive of the two sweeps and the figures read back")
     decks = {}
-
-    def fake_run(name, body, names):
-        decks[name] = body
-        return {key: index * 1e-6 for index, key in enumerate(names)}
-
-    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "run", fake_deck(decks))
     units, reference, levels, extra = spice.array_levels("case", "ITEST 0 0 0", "echo", ["gain_a"])
     assert units == pytest.approx(np.arange(32) * 1e-6)
     assert reference == pytest.approx(32e-6)
     assert levels == pytest.approx(np.arange(33, 66) * 1e-6)
-    assert extra == {"gain_a": pytest.approx(66e-6)}
+    assert extra == {"gain_a": pytest.approx(68e-6)}
     assert "ITEST 0 0 0" in decks["case"]
 
     # Every unit is fully on or off at each point read
@@ -139,6 +146,14 @@ def test_array_levels_drive_and_readout(monkeypatch):
     for unit in range(32):
         assert [drive(unit, -10, code) for code in range(33)] == [float(unit < code) for code in range(33)]
         assert [drive(unit, sel, 0) for sel in range(32)] == [float(unit == sel) for sel in range(32)]
+
+
+@pytest.mark.parametrize("points", [(620, 641), (621, 640)])
+def test_short_sweep_fails(monkeypatch, points):
+    print("a sweep that lost its last point")
+    monkeypatch.setattr(spice, "run", fake_deck({}, points))
+    with pytest.raises(MeasureError, match="points"):
+        spice.array_levels("case")
 
 
 def fake_array(compress=0.0, reach=True):

@@ -114,29 +114,36 @@ echo "ref_a = $&value"
     return [figures[f"unit_a_{index}"] for index in range(UNITS)], figures["ref_a"]
 
 
-def array_levels(name="levels", extra="", control="", names=()):
+def array_levels(name="levels", extra="", control="", names=(), timeout=180):
     """Each unit's current alone, the reference unit's, and the outp current at codes 0 to 32, from one deck.
 
     Code k steers units 0 to k-1 to outp. Each unit fades in over most of the step before the
     point that turns it on (while the previous unit fades out in the select sweep), and both sweeps
-    take 20 points a step. On the extracted array this takes about half the time of the sharper
-    ramp of unit_currents, because fewer points fall back to gmin stepping. control holds more
-    control lines, run after both sweeps, that echo the figures in names. Returns the 32 unit
-    currents, the reference unit's, the 33 levels and a dict of those figures."""
+    take 20 points a step. control holds more control lines, run after both sweeps, that echo the
+    figures in names. Returns the 32 unit currents, the reference unit's, the 33 levels and a dict
+    of those figures."""
     select = lambda index: f"max(0, min(1, 1.125 - 1.25 * abs(v(sel) - {index})))"
     thermometer = lambda index: f"max(0, min(1, 1.25 * (v(code) - {index}) - 0.125))"
     drive = lambda index: f"max({select(index)}, {thermometer(index)})"
     unit_names = [f"unit_a_{index}" for index in range(UNITS)]
     level_names = [f"level_a_{code}" for code in range(UNITS + 1)]
+    counts = {"select_points": 20 * (UNITS - 1) + 1, "code_points": 20 * UNITS + 1}
+    # Put 1 TOhm from every node to ground. It moves a unit's current by about 1 nA, well inside
+    # the solver's tolerance, and it halves the time on the extracted array, because far fewer
+    # points fall back to gmin stepping, or to a transient operating point once the output devices
+    # leave saturation. Stop each sweep half a step past its last point, because rounding can
+    # drop a point that lies exactly on the stop value.
     body = f"""{array_fragment(drive)}
 {extra}
 VSEL sel 0 -10
 VCODE code 0 0
-.option klu
+.option klu rshunt=1e12
 .control
-dc vsel 0 {UNITS - 1} 0.05
+dc vsel 0 {UNITS - 1}.025 0.05
 let unit = i(vip)
 let reference = i(vir)
+let value = length(unit)
+echo "select_points = $&value"
 let k = 0
 while k < {UNITS}
   let value = unit[20 * k]
@@ -145,8 +152,10 @@ while k < {UNITS}
 end
 let value = reference[0]
 echo "ref_a = $&value"
-dc vcode 0 {UNITS} 0.05
+dc vcode 0 {UNITS}.025 0.05
 let level = i(vip)
+let value = length(level)
+echo "code_points = $&value"
 let k = 0
 while k <= {UNITS}
   let value = level[20 * k]
@@ -155,6 +164,9 @@ while k <= {UNITS}
 end
 {control}
 .endc"""
-    figures = run(name, body, unit_names + ["ref_a"] + level_names + list(names))
+    figures = run(name, body, unit_names + ["ref_a"] + level_names + list(counts) + list(names), timeout)
+    for key, count in counts.items():
+        if figures[key] != count:
+            raise MeasureError(f"{name}: {key} is {figures[key]:g}, not {count}")
     return ([figures[key] for key in unit_names], figures["ref_a"], [figures[key] for key in level_names],
             {key: figures[key] for key in names})
