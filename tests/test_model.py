@@ -17,7 +17,7 @@ def test_bow_gives_known_inl():
     # a quadratic bow of 0.5 LSB peak to peak about its best-fit line
     codes = np.arange(33)
     bow = 0.5 * ((codes - 16) ** 2 / 256 - 1 / 3)
-    inl = model.static_inl(codes * 20e-6 * (1 + 0) + bow * 20e-6)
+    inl = model.static_inl(codes * 20e-6 + bow * 20e-6)
     assert inl.max() - inl.min() == pytest.approx(bow.max() - bow.min(), rel=0.02)
 
 
