@@ -146,3 +146,7 @@ Sequencer flow
 **Delay buffers that ran while idle.** With the comparator's clock gate on the raw clock, clock tree synthesis put eight ``clkbuf_16`` delay buffers ahead of it to balance it against the register tree, and they toggled even when the sequencer was idle, so idle power read 0.23 mW. The comparator gate now takes its clock from the idle gate's output, the buffers are gone and idle power is 2.7 uW at tt.
 
 **Outputs decoded from the state.** ``uut``, ``trim``, ``cal_en`` and ``clk_en`` were decoded from the state by gates, which can glitch once synthesised and park a unit for a moment. Every output is now loaded from the next state into a flip-flop. An Icarus run of the old and the new RTL side by side with random ``cmp_out`` (a one-vote trim, a nine-vote trim and a reset during a trim), compared 1 ns after each of 6,663 clock edges, showed no difference.
+
+**An operating point that failed at full scale.** The inl bench first read the units' response to a current driven into their sources from an ``op`` at code 32. It did not converge, the transient fallback returned 1.1 mA in place of 0.64 mA, and the gain read 15.3. The gain is now read from a two-point DC sweep of the test current at code 0.
+
+**Slow and hung sweeps on the extracted array.** A sweep that jumps from one unit to the next fell back to gmin stepping at many points, one stressed deck at ss_cold hung past its 600 s limit, and the fault runs fell back to transient operating points. The sweeps now fade each unit in over 20 points of 0.05, stop half a step past the last point and check the point count, and a 1 TOhm shunt from every node (``rshunt``) moves each unit by about 1 nA and halves the run. With the shunt, a source on a misspelled net no longer stops ngspice, so the bench rejects a source gain outside 0.5 to 1 and a stressed unit more than 0.1% from its target.
