@@ -1,7 +1,10 @@
 """Model INL against the transistors"""
 
+import json
+import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -13,6 +16,7 @@ HIGH_UNITS = 16
 STRESS = 0.05
 TEST_CURRENT_A = 1e-6
 STRESS_TOLERANCE = 0.001
+LEVELS_FILE = "inl_levels.json"
 
 
 def case_inl(unit_currents, code_levels):
@@ -95,6 +99,12 @@ echo "injected_total_a = $&value"
     miss = stress_error(units, stressed_units)
     if miss > STRESS_TOLERANCE:
         raise MeasureError(f"a stressed unit lies {100 * miss:.3f}% of the mean from its target")
+
+    # Keep the currents for the datasheet's plot
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        cases = {"sample": [units, levels], "stressed": [stressed_units, stressed_levels]}
+        Path(folder, LEVELS_FILE).write_text(json.dumps(cases, indent=1) + "\n")
 
     result = figures((units, levels), (stressed_units, stressed_levels))
     result.update(stress_gain=gain, stress_error_pct=100 * miss)

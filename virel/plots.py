@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, post
+from . import inl, measure, model, post
 
 RUNS = Path("build/signoff/virel/spec")
 
@@ -92,7 +92,23 @@ def spectrum(runs, out):
     _save(plt, figure, out)
 
 
-PLOTS = {"spectrum_tt": spectrum, "settling_tt": settling, "trim_table_tt": trim_table}
+def inl_plot(runs, out):
+    folder = _run(runs, "inl")
+    cases = json.loads((folder / inl.LEVELS_FILE).read_text())
+    plt, figure, axes = _figure()
+    codes = np.arange(model.UNITS + 1)
+    for case, (units, levels) in cases.items():
+        line, = axes.plot(codes, model.static_inl(levels), "o", markersize=3, label=f"{case}, DC sweep")
+        axes.plot(codes, model.static_inl(model.levels(units)), color=line.get_color(), linewidth=1,
+                  label=f"{case}, model")
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_title(f"Untrimmed static INL at tt, {folder.name}, extracted array")
+    axes.legend(loc="lower center", fontsize=8)
+    _save(plt, figure, out)
+
+
+PLOTS = {"spectrum_tt": spectrum, "inl_tt": inl_plot, "settling_tt": settling, "trim_table_tt": trim_table}
 
 
 def main():
