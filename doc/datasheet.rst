@@ -106,8 +106,8 @@ Ports
      - output
      - differential output, 1 kOhm to ``vdda`` each inside the macro
 
-Performance
------------
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -129,13 +129,26 @@ Performance
    * - Trim step and range
      - 0.75% of a unit current, codes 0 to 7 for -2.625% to +2.625%
 
-The figures measured under these conditions (settling, noise, headroom, sample error, power, unit sigma and trim error, each with its corner and the run that made it) are in the results table of the project's README. They come from the extracted unit array with the other blocks as schematics, except where the README says otherwise.
+Results
+-------
+
+The table below gives the worst figure of every row at each corner, from one whole sign-off run (``signoff run`` on ``signoff/virel_array.toml`` and ``signoff/virel.toml``). A row with samples gives the worst sample. The corner ``hot_low_supply_ff`` is ff devices at 1.71 V and 85 C with high resistors. In every transistor bench the unit array is its extracted layout (Magic, capacitance only) and the other blocks are schematics. The model's figures are computed from block runs of the same corner and sample. Rows that are still open are listed in the README.
+
+.. include:: results.rst
+
+POWER_PARAGRAPH
 
 Plots
 -----
 
-Both plots were drawn by ``python3 -m virel.plots`` from the tt runs of the ``function`` and ``settling`` benches in ``signoff run signoff/virel.toml``, on the schematic of the first cut, before the array was drawn.
+PLOTS_PARAGRAPH
 
-.. image:: function_tt.png
+.. image:: spectrum_tt.png
+
+.. image:: inl_tt.png
 
 .. image:: settling_tt.png
+
+.. image:: trim_table_tt.png
+
+.. image:: unit_array_layout.png
