@@ -3,9 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/virel.toml
 ARRAY_CONFIG := signoff/virel_array.toml
-# At most four simulations at once. Eight at once made each calibration run take
-# about 30% more CPU time on an 8-core machine, which CI's budget cannot carry.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
 .PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine calibration-seeds \

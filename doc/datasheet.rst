@@ -58,7 +58,7 @@ Inside the modulator, the quantizer output k selects k units by data-weighted av
 
 ``y = k + sum of e_i over the selected units``, and the error fed back is ``y - w`` for a quantizer input ``w``.
 
-The loop then shapes the known unit errors out of the band, and DWA shapes what the table misses. A table whose sign is reversed doubles the static error instead of cancelling it, which the error model shows as a loss of about 20 dB on a strongly mismatched array.
+The loop then shapes the known unit errors out of the band, and DWA shapes what the table misses. A table whose sign is reversed doubles the static error instead of cancelling it, which the error model shows as an SNDR about 19 dB below that of the correct table on a strongly mismatched array.
 
 Ports
 -----
@@ -136,12 +136,15 @@ The table below gives the worst figure of every row at each corner, from one who
 
 .. include:: results.rst
 
-POWER_PARAGRAPH
+Power
+-----
+
+At tt with a -6 dBFS stream at 100 MS/s, the analog core draws 1.65 mW (``function`` bench, extracted array), and the sequencer draws 2.7 uW with both of its clocks gated (the stock flow's power report at tt), so the macro draws 1.65 mW against the 3.5 mW limit. The comparator and the trim DAC are off outside a trim. During a trim the sequencer draws 1.99 mW at the tool's default activity.
 
 Plots
 -----
 
-PLOTS_PARAGRAPH
+The plots are drawn by ``make plots`` from the tt runs of the sign-off run named above. They show the model's output spectrum for the stressed array with and without the nine-vote table, the untrimmed static INL of the transistors against the model for the sample and for the stressed case, the full-scale steps of the ``settling`` bench, the trim table against the unit errors measured in the same calibration run, and the layout of the unit array. The spectrum comes from the model, the layout picture from the GDS, and the other plots from transistor runs with the extracted array.
 
 .. image:: spectrum_tt.png
 

@@ -16,7 +16,7 @@ The Virel architecture was reviewed against the Virel specification before desig
      - Each comparison carries the noise of the sense loads, the two units and the preamplifier over about 40 MHz (0.07 to 0.10% of unit current at ff_hot). A noiseless transient cannot see it, yet 12 to 37% of arrays would then hold an entry over 0.5%.
      - serious
      - Source degeneration in every unit, and each bit decided by the majority of nine comparisons in production (``cal_votes`` high).
-     - The ``decision_noise`` bench prints the noise per comparison as a .noise estimate, held by the project's own row at 0.07%. It reads 0.054% at ss_cold, 0.072% at tt and 0.096% at ff_hot, so the row stands in ``signoff/pending``. The logic bench checks a nine-vote trim with four wrong votes in every bit. The nine-vote trim on transistors is the make target ``calibration-nine``, run once at tt on two samples (entry error 0.460% and 0.392%, every code used, schematic). The model's use of the figure comes with the model (pending).
+     - The ``decision_noise`` bench prints the noise per comparison as a .noise estimate, held by the project's own row at 0.07%. It reads 0.059% at ss_cold, 0.079% at tt and 0.104% at ff_hot on the extracted array, so the row stands in ``signoff/pending``. The logic bench checks a nine-vote trim with four wrong votes in every bit. The nine-vote trim on transistors is the make target ``calibration-nine``, run once at tt on two samples (entry error 0.460% and 0.392%, every code used, schematic). The ``model`` bench measures the same noise by .noise at each corner and sample and draws each modelled comparison with it, with one vote and with nine.
    * - R2
      - The noise budget used textbook channel noise and flicker exponent. With the kit's nfet_01v8 (tnoimod 1, exponent 0.84) and no degeneration the output reaches 37 uV at tt against 30 uV.
      - serious
@@ -76,12 +76,12 @@ The Virel architecture was reviewed against the Virel specification before desig
      - With 0.255% units and 21 uV of output noise the model gives about 79.7 dB with the trimmed table and 79.8 dB without it, so a dead trim passes the ``sndr`` row and even its stretch row.
      - serious
      - The model also runs a stressed array (units 0 to 7 at +2.5% and 8 to 15 at -2.5% of the measured range centre), and ``sndr_db`` is the worse of the two arrays.
-     - The ``model`` bench, which comes with the error model (pending), and the planted circuit fault that moves its figure (pending).
+     - The ``model`` bench prints both arrays with the nine-vote table, the one-vote table, no table and the table reversed. In CI the stressed array gave 78.6 to 81.0 dB trimmed, 66.2 to 67.0 dB without the table and 59.9 to 60.7 dB reversed. The planted fault ``outp_load_width`` moves the model's INL agreement.
    * - R14
      - A twentyfold mismatch gives a best-fit INL near 0.15 LSB, so a model that returns half the INL passes ``inl_agreement`` in most seeds.
      - serious
      - The stressed INL case puts units 0 to 15 at +5% and 16 to 31 at -5% through bench current sources sized from a DC run (about 0.41 LSB).
-     - The ``inl`` bench, which comes with the error model (pending).
+     - The ``inl`` bench prints the transistor INL of both cases beside each difference. The stressed case read 0.413 LSB at every corner in CI, and a source gain outside 0.5 to 1 or a stressed unit more than 0.1% from its target fails the run.
    * - R15
      - With ff devices, 1.71 V, 85 C and high resistors the switches were in triode at full scale (-27 mV), so every on cell's ``com`` hung on ``outp`` and settling took 5.25 ns against 5 ns.
      - serious

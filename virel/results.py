@@ -14,6 +14,9 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "reset": "RTL in Icarus",
     "flow": "stock OpenROAD flow",
+    "driver": "schematic (drivers alone)",
+    "comparator": "schematic (sense path alone)",
+    "array_cap": "extracted array alone",
 }
 DEFAULT_SOURCE = "extracted array, other blocks schematic"
 
