@@ -49,7 +49,7 @@ RCALVOTES cal_votes 0 1k
 * The bridges of the co-simulation would otherwise force trtol down to 1.
 .option klu
 * A 50 ps step limit moved the settling figures by 3 ps at most against 20 ps
-* and takes a third less time.
+* and takes 40% less time.
 .control
 set xtrtol=7
 save v(clk) v(outp) v(outn) v(vdda)

@@ -150,3 +150,5 @@ Sequencer flow
 **An operating point that failed at full scale.** The inl bench first read the units' response to a current driven into their sources from an ``op`` at code 32. It did not converge, the transient fallback returned 1.1 mA in place of 0.64 mA, and the gain read 15.3. The gain is now read from a two-point DC sweep of the test current at code 0.
 
 **Slow and hung sweeps on the extracted array.** A sweep that jumps from one unit to the next fell back to gmin stepping at many points, one stressed deck at ss_cold hung past its 600 s limit, and the fault runs fell back to transient operating points. The sweeps now fade each unit in over 20 points of 0.05, stop half a step past the last point and check the point count, and a 1 TOhm shunt from every node (``rshunt``) moves each unit by about 1 nA and halves the run. With the shunt, a source on a misspelled net no longer stops ngspice, so the bench rejects a source gain outside 0.5 to 1 and a stressed unit more than 0.1% from its target.
+
+**CI over its CPU budget.** With the model, the INL bench and the flow added, the first whole run took 139.9 CPU-minutes against 120. The array configuration's copy of the ten unit_sigma runs, which were the same runs as those of the models configuration, was dropped. The array_dc sweep got KLU and a 1 TOhm shunt, which cut a run from 30 to 20 CPU-seconds and moved each drop by about 1 uV alike. Four simulations at once in place of eight gave 134.1 CPU-minutes for about ten minutes less work, so contention was not the cause and eight are run again. Settling's step limit went from 20 to 50 ps, which moved its figures by 3 ps at most and cut a run from 160 to 92 CPU-seconds at tt. The last whole run took 134.6 CPU-minutes, so CI is still over its budget, and the calibration bench's six runs are most of it.

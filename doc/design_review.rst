@@ -91,4 +91,4 @@ The Virel architecture was reviewed against the Virel specification before desig
      - A calibration run took 11 to 14 CPU-minutes on one machine and 22 to 24 on another, so CI left no room for the extracted array on a two-core machine.
      - serious
      - The step limit went from 1 to 5 ns and the walk moved into the table shift-out. A leaner driver was tried and dropped (see the design notes).
-     - The README gives the measured CPU times (14.3 CPU-minutes a calibration run, 116.6 for the whole CI). The run is still over 10 CPU-minutes and stands in ``signoff/pending``.
+     - The README gives the measured CPU times: 9.2 to 10.3 CPU-minutes a calibration run by hand, and 134.6 for the whole CI with the model, the INL bench and the flow added. The calibration run at ss_cold and the whole CI are over budget and stand in ``signoff/pending``.

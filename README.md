@@ -21,14 +21,14 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, sized from th
 
 ## Results
 
-Every figure below was made by `.ci/run` (`signoff run` on both configurations) in a fresh clone of commit COMMIT on this 8-core machine. In every transistor bench the unit array is its extracted layout (Magic, capacitance only) and the other blocks are schematics. The model's figures are computed from block runs of the extracted array at the same corner and sample. The worst value over the samples is given where a row has samples. The corner `hot_low_supply_ff` is ff devices, 1.71 V, 85 C with high resistors. Rows marked open stand in `signoff/pending`. The datasheet's table, written by `make datasheet` from the same run, gives every row with its source.
+Every figure below was made by `.ci/run` (`signoff run` on both configurations) in a fresh clone of commit 9cdab8e on this 8-core machine. In every transistor bench the unit array is its extracted layout (Magic, capacitance only) and the other blocks are schematics. The model's figures are computed from block runs of the extracted array at the same corner and sample. The worst value over the samples is given where a row has samples. The corner `hot_low_supply_ff` is ff devices, 1.71 V, 85 C with high resistors. Rows marked open stand in `signoff/pending`. The datasheet's table, written by `make datasheet` from the same run, gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | hot_low_supply_ff | Status |
 |---|---|---|---|---|---|---|
 | Unit-current sigma before trim (`array_dc`, 10 samples) | ≤ 1 % | 0.291 % | | | | met |
 | Trim entry error after trim (`calibration`, 2 samples) | ≤ 0.5 % | 0.368 % | 0.368 % | 0.371 % | | met |
 | Trim codes never used, 16 units placed two to each code (`calibration`, 2 samples) | 0 | 0 | 0 | 0 | | met |
-| Settling to 0.1% after a full-scale step (`settling`, and own row `settling_crossing`) | ≤ 5 ns | 3.06 ns | 3.52 ns | 2.70 ns | 4.29 ns | met |
+| Settling to 0.1% after a full-scale step (`settling`, and own row `settling_crossing`) | ≤ 5 ns | 3.05 ns | 3.52 ns | 2.70 ns | 4.29 ns | met |
 | Output noise, 10 kHz to 6.25 MHz, .noise estimate (`noise`) | ≤ 30 uV | 20.7 uV | 19.8 uV | 21.1 uV | 24.2 uV | met |
 | Saturation margin at full scale (`headroom`) | ≥ 0 mV | | 65.7 mV | | | met |
 | Largest sample error after gain and offset (`function`) | ≤ 0.1 LSB | 0.00021 | 0.00078 | 0.00025 | 0.00084 | met |
@@ -87,7 +87,9 @@ The commands of `make calibration-seeds` (calibration at tt on seeds 1 to 4, two
 
 ### CPU time
 
-The whole of `.ci/run` took 116.6 CPU-minutes (6,996 s of user and system time) and 1,490 s of wall time, while four other calibration runs shared the machine. One calibration run on the extracted array took 14.3 CPU-minutes at tt (two samples in 1,717 s, run by hand), against the 10 CPU-minutes a run that the Virel architecture (Budgets, CI time) allows, so that item stands in `signoff/pending`. About 80 % of a calibration run goes to the 825 driver MOSFETs, which sit still during a trim. The `minutes` of the calibration bench stays at 40.
+The whole of `.ci/run` took 134.6 CPU-minutes (8,075 s of user and system time) and 1,240 s of wall time on this 8-core machine, with nothing else running but one settling run by hand. That is over the 120 CPU-minutes of the Virel architecture (Budgets, CI time), so the item stands in `signoff/pending`. On a machine of two cores the same work would take at least 67 minutes of wall time.
+
+The calibration bench takes most of it. Its six runs took about 76 CPU-minutes in an earlier CI run of the same benches (12.7 a run), while runs by hand with four at once took 9.2, 10.3 and 10.0 CPU-minutes a run at tt, ss_cold and ff_hot (`signoff sim`, two samples a corner). A run simulates 7.6 us of the macro in about 25,000 time points, about 36 of them a clock cycle during the trim and 51 during the table shift-out, when the drivers clock again. The other large items in that run were the settling bench (about 2.5 CPU-minutes a run at a 20 ps step limit, now 1.5 at 50 ps), the model bench (about 49 s a run, 12 runs), the function bench (about 140 s a run, 4 runs), the inl bench and its planted fault (about 30 s a run, 18 runs), array_dc (about 38 s a run, now 20 s) and the flow (about 3 CPU-minutes). The `minutes` of the calibration bench stays at 40.
 
 ## Setting up and running
 
