@@ -132,7 +132,7 @@ Operating conditions
 Results
 -------
 
-The table below gives the worst figure of every row at each corner, from one whole sign-off run (``signoff run`` on ``signoff/virel_array.toml`` and ``signoff/virel.toml``). A row with samples gives the worst sample. The corner ``hot_low_supply_ff`` is ff devices at 1.71 V and 85 C with high resistors. In every transistor bench the unit array is its extracted layout (Magic, capacitance only) and the other blocks are schematics. The model's figures are computed from block runs of the same corner and sample. Rows that are still open are listed in the README.
+The table below gives the worst figure of every row at each corner, from one whole sign-off run (``signoff run`` on ``signoff/virel_array.toml`` and ``signoff/virel.toml``). A row with samples gives the worst sample. The corner ``hot_low_supply_ff`` is ff devices at 1.71 V and 85 C with high resistors. Wherever a transistor bench contains the unit array, it simulates its extracted layout (Magic, capacitance only), and the other blocks are schematics. The model's figures are computed from block runs of the same corner and sample. Rows that are still open are listed in the README.
 
 .. include:: results.rst
 

@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, sized from th
 
 ## Results
 
-Every figure below was made by `.ci/run` (`signoff run` on both configurations) in a fresh clone of commit 9cdab8e on this 8-core machine. In every transistor bench the unit array is its extracted layout (Magic, capacitance only) and the other blocks are schematics. The model's figures are computed from block runs of the extracted array at the same corner and sample. The worst value over the samples is given where a row has samples. The corner `hot_low_supply_ff` is ff devices, 1.71 V, 85 C with high resistors. Rows marked open stand in `signoff/pending`. The datasheet's table, written by `make datasheet` from the same run, gives every row with its source.
+Every figure below was made by `.ci/run` (`signoff run` on both configurations) in a fresh clone of commit 9cdab8e on this 8-core machine. Wherever a transistor bench contains the unit array, it simulates its extracted layout (Magic, capacitance only), and the other blocks are schematics. The model's figures are computed from block runs of the extracted array at the same corner and sample. The worst value over the samples is given where a row has samples. The corner `hot_low_supply_ff` is ff devices, 1.71 V, 85 C with high resistors. Rows marked open stand in `signoff/pending`. The datasheet's table, written by `make datasheet` from the same run, gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | hot_low_supply_ff | Status |
 |---|---|---|---|---|---|---|
