@@ -74,7 +74,7 @@ def _circular_sums(values):
     return np.concatenate(([0.0], np.cumsum(np.tile(values, 2))))
 
 
-def modulate(signal, table=None, ntf=NTF):
+def modulate(signal, table=None):
     """Codes 0..32 and DWA pointers of the error-feedback loop for a signal in LSB about mid-scale.
 
     table[i] is the estimate of unit i's error in LSB. The loop feeds back its estimate of the output,
@@ -84,7 +84,7 @@ def modulate(signal, table=None, ntf=NTF):
     if signal.ndim != 1 or not np.all(np.isfinite(signal)):
         raise MeasureError("the signal is not a finite vector")
     sums = _circular_sums(np.zeros(UNITS) if table is None else table).tolist()
-    _, c1, c2, c3, c4 = ntf
+    _, c1, c2, c3, c4 = NTF
     e1 = e2 = e3 = e4 = 0.0
     pointer = 0
     codes, pointers = [], []

@@ -200,32 +200,46 @@ echo "decision_noise_a = $&comparison"
     return run(name, body, ["decision_noise_a"])["decision_noise_a"]
 
 
-def unit_currents(name="units", extra=""):
+def _readout(vector, count, stride, prefix):
+    """Control lines that echo every stride-th point of a swept vector as prefix_0 to prefix_{count-1}."""
+    return f"""let k = 0
+while k < {count}
+  let value = {vector}[{stride} * k]
+  echo "{prefix}_$&k = $&value"
+  let k = k + 1
+end"""
+
+
+def _check_points(name, figures, counts):
+    for key, count in counts.items():
+        if figures[key] != count:
+            raise MeasureError(f"{name}: {key} is {figures[key]:g}, not {count}")
+
+
+def unit_currents(name="units"):
     """Each unit's current alone on outp and the reference unit's on ref, in A, from one DC sweep.
 
     The select ramps in tenths so that each point starts near the last, which needs far fewer
-    Newton iterations than a jump from one unit to the next. extra holds more bench elements,
-    such as current sources at the units' sources."""
+    Newton iterations than a jump from one unit to the next. The sweep stops half a step past its
+    last point, because rounding can drop a point that lies exactly on the stop value."""
     drive = lambda index: f"max(0, min(1, 2.5 - 5 * abs(v(sel) - {index})))"
     names = [f"unit_a_{index}" for index in range(UNITS)] + ["ref_a"]
+    counts = {"select_points": 10 * (UNITS - 1) + 1}
     body = f"""{array_fragment(drive)}
-{extra}
 VSEL sel 0 0
 .option klu
 .control
-dc vsel 0 {UNITS - 1} 0.1
+dc vsel 0 {UNITS - 1}.05 0.1
 let unit = i(vip)
 let reference = i(vir)
-let k = 0
-while k < {UNITS}
-  let value = unit[10 * k]
-  echo "unit_a_$&k = $&value"
-  let k = k + 1
-end
+let value = length(unit)
+echo "select_points = $&value"
+{_readout("unit", UNITS, 10, "unit_a")}
 let value = reference[0]
 echo "ref_a = $&value"
 .endc"""
-    figures = run(name, body, names)
+    figures = run(name, body, names + list(counts))
+    _check_points(name, figures, counts)
     return [figures[f"unit_a_{index}"] for index in range(UNITS)], figures["ref_a"]
 
 
@@ -259,29 +273,17 @@ let unit = i(vip)
 let reference = i(vir)
 let value = length(unit)
 echo "select_points = $&value"
-let k = 0
-while k < {UNITS}
-  let value = unit[20 * k]
-  echo "unit_a_$&k = $&value"
-  let k = k + 1
-end
+{_readout("unit", UNITS, 20, "unit_a")}
 let value = reference[0]
 echo "ref_a = $&value"
 dc vcode 0 {UNITS}.025 0.05
 let level = i(vip)
 let value = length(level)
 echo "code_points = $&value"
-let k = 0
-while k <= {UNITS}
-  let value = level[20 * k]
-  echo "level_a_$&k = $&value"
-  let k = k + 1
-end
+{_readout("level", UNITS + 1, 20, "level_a")}
 {control}
 .endc"""
     figures = run(name, body, unit_names + ["ref_a"] + level_names + list(counts) + list(names), timeout)
-    for key, count in counts.items():
-        if figures[key] != count:
-            raise MeasureError(f"{name}: {key} is {figures[key]:g}, not {count}")
+    _check_points(name, figures, counts)
     return ([figures[key] for key in unit_names], figures["ref_a"], [figures[key] for key in level_names],
             {key: figures[key] for key in names})
