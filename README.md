@@ -87,7 +87,7 @@ The commands of `make calibration-seeds` (calibration at tt on seeds 1 to 4, two
 
 ### CPU time
 
-The whole of `.ci/run` took 134.6 CPU-minutes (8,075 s of user and system time) and 1,240 s of wall time on this 8-core machine, with nothing else running but one settling run by hand. That is over the 120 CPU-minutes of the Virel architecture (Budgets, CI time), so the item stands in `signoff/pending`. On a machine of two cores the same work would take at least 67 minutes of wall time.
+The whole of `.ci/run` took 134.6 CPU-minutes (8,075 s of user and system time) and 1,240 s of wall time on this 8-core machine, with nothing else running but one settling run by hand. A later run on a fresh clone of commit 2d49517, which only shares the sweep readout of the model and inl benches, gave the same figures in 143.9 CPU-minutes (8,634 s) and 1,347 s, so the CPU time varies by about 7% from run to run. Both are over the 120 CPU-minutes of the Virel architecture (Budgets, CI time), so the item stands in `signoff/pending`. On a machine of two cores the same work would take at least 67 minutes of wall time.
 
 The calibration bench takes most of it. Its six runs took about 76 CPU-minutes in an earlier CI run of the same benches (12.7 a run), while runs by hand with four at once took 9.2, 10.3 and 10.0 CPU-minutes a run at tt, ss_cold and ff_hot (`signoff sim`, two samples a corner). A run simulates 7.6 us of the macro in about 25,000 time points, about 36 of them a clock cycle during the trim and 51 during the table shift-out, when the drivers clock again. The other large items in that run were the settling bench (about 2.5 CPU-minutes a run at a 20 ps step limit, now 1.5 at 50 ps), the model bench (about 49 s a run, 12 runs), the function bench (about 140 s a run, 4 runs), the inl bench and its planted fault (about 30 s a run, 18 runs), array_dc (about 38 s a run, now 20 s) and the flow (about 3 CPU-minutes). The `minutes` of the calibration bench stays at 40.
 
