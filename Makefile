@@ -9,10 +9,12 @@ RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 .PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine calibration-seeds \
 	crossings clean layout layout-picture plots datasheet flow
 
+# The rows of each bench and their figures; the calibration run also reports
+# each sizing window and each trimmed unit as it goes
 all: deps rtl layout
 	@for bench in function calibration; do \
 	  echo "== $$bench at tt"; \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	  $(PYTHON) -m virel.follow $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 deps: build/.deps

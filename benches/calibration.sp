@@ -218,12 +218,22 @@ RD31 d31_src d31 500
 set xtrtol=7
 save v(clk) v(table_data) v(table_valid) v(outp) v(vdda) v(xcore.pre_p) v(xcore.pre_n) v(cmp_out) v(xcore.vbn)
 
-* Run the sizing windows, then read each at its last nanosecond. No analysis
-* may come before the transient, because the co-simulated sequencer can run
-* only once in a run.
-stop when time > $&search_s
-run
-delete all
+* Run the sizing windows one at a time, then read each at its last
+* nanosecond. No analysis may come before the transient, because the
+* co-simulated sequencer can run only once in a run.
+let window = 1
+while window le 25
+  let stop_s = begin_s + window * window_s
+  stop when time > $&stop_s
+  if window eq 1
+    run
+  else
+    resume
+  end
+  delete all
+  echo "progress: sizing window $&window of 25"
+  let window = window + 1
+end
 let sense = v(xcore.pre_p) - v(xcore.pre_n)
 let code = 1
 while code le 7
@@ -275,6 +285,7 @@ while step le steps
     let probe = probe + span
   end
   alter isearch dc = $&probe
+  echo "progress: comparator search step $&step of $&steps"
   let span = span / 2
   let step = step + 1
 end
@@ -295,6 +306,7 @@ foreach unit 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31
   alter ierr$unit dc = $sizing[$&position]
   let position = position + 3
 end
+echo "progress: stressed units sized, trim starts"
 resume
 
 let walk_start_s = walk_s

@@ -39,4 +39,21 @@ module trim_sequencer_cosim (
     // Deck order: cal_en t0 t1 t2 cmp_clk clk_en cal_busy table_data table_valid table_done
     assign pins_out = {cal_en, trim[0], trim[1], trim[2], cmp_clk, clk_en, cal_busy, table_data, table_valid, table_done};
 
+    // Report the trim's progress in the run's log, which is written as it runs
+    always @(uut)
+        if (uut != 0 && (uut & (uut - 1)) == 0) begin
+            $display("progress: trimming unit %0d at %0d ns", $clog2(uut), $time / 1000);
+            $fflush;
+        end
+
+    always @(posedge table_valid) begin
+        $display("progress: table shift-out starts at %0d ns", $time / 1000);
+        $fflush;
+    end
+
+    always @(posedge table_done) begin
+        $display("progress: table done at %0d ns", $time / 1000);
+        $fflush;
+    end
+
 endmodule
