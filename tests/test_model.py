@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from virel import model
+from virel import dynamic, model
 from virel.measure import MeasureError
 
 
@@ -98,6 +98,27 @@ def test_garbled_loop_inputs_fail():
         model.modulate(np.r_[SIGNAL[:10], np.nan])
     with pytest.raises(MeasureError):
         model.modulate(SIGNAL[:10], np.zeros(31))
+
+
+# Switching term
+@pytest.mark.parametrize("q, expected", [(0.00005, 79.5), (0.0001, 78.0), (0.0002, 74.0), (0.0003, 71.0),
+                                         (0.0019, 56.0)])
+def test_switching_term_matches_the_architecture(q, expected):
+    # Ideal units and 21 uV of output noise on a 40 mV LSB, as in the Virel architecture (Dynamic error)
+    white, _, _ = model.noise_records(21e-6 / 0.04, 1)
+    _, output = model.loop_records(model.SIGNAL_BIN, None, np.zeros(32), white, q)
+    sndr = model.sndr_db(output)
+    print(f"q {q} LSB: {sndr:.2f} dB")
+    assert sndr == pytest.approx(expected, abs=0.6)
+
+
+@pytest.mark.parametrize("q", [0.0019, -0.0019])
+def test_switching_term_adds_q_per_switching_unit(q):
+    errors = 0.002 * np.random.default_rng(9).standard_normal(32)
+    static, output = model.loop_records(model.LOW_SIGNAL_BIN, None, errors, np.zeros(model.RECORD), q)
+    codes, _ = model.modulate(model.sine(model.RECORD, model.SIGNAL_DBFS, model.LOW_SIGNAL_BIN, model.RECORD))
+    previous = np.r_[0, codes[:-1]]
+    assert output - static == pytest.approx(q * (32 - np.abs(codes + previous - 32)))
 
 
 # SNDR measurement
@@ -195,6 +216,17 @@ INPUTS = {"currents": 20e-6 * (1 + 0.0025 * np.random.default_rng(7).standard_no
           "noise_code16": 20e-6, "noise_code32": 21e-6, "lsb": 40e-3}
 
 
+def transition_averages(q_lsb, lsb=40e-3):
+    """Period averages of the core transient with q_lsb a switching unit and unequal halves."""
+    halves, _ = dynamic.transition_sequence()
+    switches = np.r_[0, dynamic.switch_counts(dynamic.half_selects(halves))]
+    return (lsb * (np.where(halves == 0, 0.003, -0.003) + q_lsb * switches)).tolist()
+
+
+INPUTS["transition_averages"] = transition_averages(0.0)
+CASES = ["trimmed", "one_vote", "no_table", "reversed", "static", "low_tone", "low_tone_static", "table_error_pct"]
+
+
 def test_figures_of_a_typical_sample():
     result = model.figures(INPUTS, 1)
     print({name: round(value, 2) for name, value in result.items()})
@@ -205,18 +237,37 @@ def test_figures_of_a_typical_sample():
     assert 78 < result["own_sndr_db"] < 82 and 78 < result["stressed_sndr_db"] < 82
     assert result["stressed_no_table_sndr_db"] < result["stressed_sndr_db"] - 8
     assert result["stressed_reversed_sndr_db"] < result["stressed_no_table_sndr_db"] - 3
+    assert result["transition_q_lsb"] == pytest.approx(0, abs=1e-12)
+    assert result["own_static_sndr_db"] == pytest.approx(result["own_sndr_db"])
 
 
-@pytest.mark.parametrize("own, stressed", [(74.0, 79.0), (79.0, 74.0)])
-def test_figures_take_the_worse_array(monkeypatch, own, stressed):
+@pytest.mark.parametrize("q", [0.0019, -0.0019])
+def test_figures_carry_the_switching_term(q):
+    result = model.figures({**INPUTS, "transition_averages": transition_averages(q)}, 1)
+    print({name: round(value, 4) for name, value in result.items()})
+    assert result["transition_q_lsb"] == pytest.approx(q, rel=1e-6)
+    assert 54 < result["sndr_db"] < 58
+    for label in ("own", "stressed"):
+        assert 78 < result[f"{label}_static_sndr_db"] < 82 and 78 < result[f"{label}_low_tone_static_sndr_db"] < 82
+        assert result[f"{label}_sndr_db"] < 58 and result[f"{label}_low_tone_sndr_db"] < 58
+
+
+@pytest.mark.parametrize("own, stressed", [((74.0, 79.0), (79.0, 79.5)), ((79.0, 79.5), (74.0, 79.0)),
+                                           ((79.0, 74.0), (79.5, 79.0)), ((79.5, 79.0), (79.0, 74.0))])
+def test_figures_take_the_worst_array_and_tone(monkeypatch, own, stressed):
     figures = iter([own, stressed])
-    monkeypatch.setattr(model, "array_sndr", lambda *args: dict.fromkeys(
-        ["trimmed", "one_vote", "no_table", "reversed", "table_error_pct"], next(figures)))
+
+    def array_sndr(*args):
+        high, low = next(figures)
+        return {**dict.fromkeys(CASES, 90.0), "trimmed": high, "low_tone": low}
+    monkeypatch.setattr(model, "array_sndr", array_sndr)
     assert model.figures(INPUTS, 1)["sndr_db"] == 74.0
 
 
 @pytest.mark.parametrize("name, value", [("decision_noise", 0.0), ("noise_code32", np.nan), ("lsb", -0.04),
-                                         ("thresholds", THRESHOLDS[:7]), ("currents", np.full(31, 20e-6))])
+                                         ("thresholds", THRESHOLDS[:7]), ("currents", np.full(31, 20e-6)),
+                                         ("transition_averages", INPUTS["transition_averages"][:-1]),
+                                         ("transition_averages", [np.nan] * 13)])
 def test_missing_inputs_fail(name, value):
     with pytest.raises(MeasureError):
         model.figures({**INPUTS, name: value}, 1)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import dynamic, spice
 from .measure import MeasureError, sigma_over_mean_pct, table_entries_pct, worst
 
 UNITS = 32
@@ -19,6 +19,8 @@ BAND_BINS = RECORD // (2 * OSR)
 SIGNAL_DBFS = -6.0
 # Bin 1433 lies near 0.35 of the band, and being odd it visits every phase of the record
 SIGNAL_BIN = 1433
+# Bin 409 lies near 0.1 of the band, where the third harmonic of an odd switching term falls in band
+LOW_SIGNAL_BIN = 409
 SIGNAL_GUARD = 2
 DC_BINS = 2
 VOTES = (1, 9)
@@ -180,26 +182,41 @@ def stressed_array(currents, reference, thresholds):
     return currents
 
 
-def array_outputs(currents, reference, thresholds, decision_noise, white, rng):
-    """Output records (LSB) of one array with the nine-vote table, the one-vote table, no table and the
-    nine-vote table reversed, each with the same output noise record white added, and the largest
-    error of the nine-vote table against the units' own errors (%)."""
+def loop_records(signal_bin, table, errors, white, transition_q):
+    """Output records (LSB) of the loop on a -6 dBFS tone, without and with transition_q LSB added for
+    each unit that changes state, both with the output noise record white."""
+    codes, pointers = modulate(sine(RECORD, SIGNAL_DBFS, signal_bin, RECORD), table)
+    static = dac_output(codes, pointers, errors) + white
+    return static, static + transition_q * dynamic.dwa_switch_counts(codes, pointers)
+
+
+def array_outputs(currents, reference, thresholds, decision_noise, white, rng, transition_q=0.0):
+    """Output records (LSB) of one array, and the largest error of the nine-vote table against the
+    units' own errors (%).
+
+    At the tone near 0.35 of the band the loop runs with the nine-vote table, the one-vote table, no
+    table and the nine-vote table reversed, each with the switching term, and with the nine-vote table
+    also without it (static). The tone near 0.1 of the band runs with the nine-vote table only, with
+    and without the term. Every record carries the same output noise record white."""
     errors = unit_errors(currents)
-    signal = sine(RECORD, SIGNAL_DBFS, SIGNAL_BIN, RECORD)
     differences = np.asarray(currents) - reference
     tables = {votes: table_lsb(trim_codes(differences, thresholds, decision_noise, votes, rng)) for votes in VOTES}
     cases = {"trimmed": tables[9], "one_vote": tables[1], "no_table": None, "reversed": -tables[9]}
     outputs = {}
     for case, table in cases.items():
-        codes, pointers = modulate(signal, table)
-        outputs[case] = dac_output(codes, pointers, errors) + white
+        static, outputs[case] = loop_records(SIGNAL_BIN, table, errors, white, transition_q)
+        if case == "trimmed":
+            outputs["static"] = static
+    outputs["low_tone_static"], outputs["low_tone"] = loop_records(LOW_SIGNAL_BIN, tables[9], errors, white,
+                                                                   transition_q)
     return outputs, 100 * float(np.max(np.abs(tables[9] - errors)))
 
 
-def array_sndr(currents, reference, thresholds, decision_noise, white, rng):
-    """SNDR of each case of array_outputs, and the nine-vote table's largest error."""
-    outputs, table_error = array_outputs(currents, reference, thresholds, decision_noise, white, rng)
-    result = {case: sndr_db(output) for case, output in outputs.items()}
+def array_sndr(currents, reference, thresholds, decision_noise, white, rng, transition_q=0.0):
+    """SNDR of each record of array_outputs, and the nine-vote table's largest error."""
+    outputs, table_error = array_outputs(currents, reference, thresholds, decision_noise, white, rng, transition_q)
+    result = {case: sndr_db(output, LOW_SIGNAL_BIN if case.startswith("low_tone") else SIGNAL_BIN)
+              for case, output in outputs.items()}
     result["table_error_pct"] = table_error
     return result
 
@@ -223,7 +240,8 @@ def noise_records(noise_lsb, seed):
 def figures(inputs, seed):
     """Figures of the bench from its block inputs: unit currents and the reference unit's (A), the
     comparator thresholds and trim DAC levels at each code (A), decision noise per comparison (A),
-    output noise at codes 16 and 32 (V) and one LSB of the differential output (V)."""
+    output noise at codes 16 and 32 (V), one LSB of the differential output (V) and the period
+    averages of the differential output (V) over the cycles of dynamic.transition_sequence."""
     currents = np.asarray(inputs["currents"], dtype=float)
     mean = float(levels(currents)[-1] / UNITS)
     reference = float(inputs["reference"])
@@ -239,17 +257,25 @@ def figures(inputs, seed):
         if not np.isfinite(value) or value <= 0:
             raise MeasureError(f"{name} is {value!r}, which no run of the blocks gives")
 
+    halves, patterns = dynamic.transition_sequence()
+    transition_q = dynamic.pattern_q(inputs["transition_averages"], halves, patterns, lsb)
+    print(f"switching term {transition_q:.3g} LSB a unit", flush=True)
+
     white, own_rng, stressed_rng = noise_records(noise / lsb, seed)
 
     print("running the loop on the sample's own array", flush=True)
-    own = array_sndr(currents, reference, thresholds, decision, white, own_rng)
+    own = array_sndr(currents, reference, thresholds, decision, white, own_rng, transition_q)
     print("running the loop on the stressed array", flush=True)
     stressed = array_sndr(stressed_array(currents, reference, thresholds), reference, thresholds, decision, white,
-                          stressed_rng)
+                          stressed_rng, transition_q)
 
-    result = {"sndr_db": worst([own["trimmed"], stressed["trimmed"]], "min")}
+    result = {"sndr_db": worst([array[case] for array in (own, stressed) for case in ("trimmed", "low_tone")], "min"),
+              "transition_q_lsb": transition_q}
     for label, array in (("own", own), ("stressed", stressed)):
         result[f"{label}_sndr_db"] = array["trimmed"]
+        result[f"{label}_low_tone_sndr_db"] = array["low_tone"]
+        result[f"{label}_static_sndr_db"] = array["static"]
+        result[f"{label}_low_tone_static_sndr_db"] = array["low_tone_static"]
         result[f"{label}_one_vote_sndr_db"] = array["one_vote"]
         result[f"{label}_no_table_sndr_db"] = array["no_table"]
         result[f"{label}_reversed_sndr_db"] = array["reversed"]
@@ -266,21 +292,25 @@ def figures(inputs, seed):
 
 
 def block_inputs():
-    """Unit currents, sense thresholds, decision noise and output noise from runs of the blocks at the
-    corner and sample that signoff sets."""
+    """Unit currents, sense thresholds, decision noise, output noise and the switching transient from runs
+    of the blocks at the corner and sample that signoff sets, and the CPU seconds of the transient."""
     currents, reference = spice.unit_currents("model_units")
     thresholds, trim_levels = spice.sense_thresholds(reference, "model_sense")
     decision = spice.decision_noise("model_decision")
     noise16, noise32, lsb = spice.output_noise("model_noise")
+    halves, _ = dynamic.transition_sequence()
+    time, output, edges, cpu = spice.core_transient(dynamic.half_selects(halves), "model_transition")
+    averages = dynamic.period_averages(time, output, edges)
     return {"currents": currents, "reference": reference, "thresholds": thresholds, "trim_levels": trim_levels,
-            "decision_noise": decision, "noise_code16": noise16, "noise_code32": noise32, "lsb": lsb}
+            "decision_noise": decision, "noise_code16": noise16, "noise_code32": noise32, "lsb": lsb,
+            "transition_averages": averages.tolist()}, cpu
 
 
 def main():
     try:
         seed = read_seed(os.environ.get("SIGNOFF_SEED"))
         print(f"model seed {seed}", flush=True)
-        inputs = block_inputs()
+        inputs, transition_cpu = block_inputs()
         folder = os.environ.get("SIGNOFF_DIR")
         if folder:
             Path(folder, INPUTS_FILE).write_text(json.dumps({"seed": seed, **inputs}, indent=1) + "\n")
@@ -288,6 +318,7 @@ def main():
     except (MeasureError, OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    result["transition_cpu_s"] = transition_cpu
     for name, value in result.items():
         print(f"{name} = {float(value):.6g}")
     return 0

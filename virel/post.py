@@ -7,10 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, stimulus
+from . import dynamic, measure, stimulus
 
 SAMPLE_AT_NS = 9.5
 SETTLE_BAND_V = 1.28e-3
+# a 1 ns step limit leaves at least ten saved points a period
+MIN_PERIOD_POINTS = 10
 WALK_READ_BEFORE_S = 1e-9
 STREAM = Path("tests/cases/function_stream.txt")
 STRESSED_UNITS = tuple(range(1, 32, 2))
@@ -56,17 +58,30 @@ def comparator(folder):
 
 
 def function(folder):
-    """Largest sample error after gain and offset, and supply power, over the recorded samples."""
+    """Largest sample error after gain and offset, supply power, and the fit of the period averages
+    against code, previous code and the number of units that switch, over the recorded samples."""
     (vdd,) = measure.read_figures(_log(folder), ["supply_v"])
     time, outp, outn, supply_a, supply_d = measure.read_columns(folder / "function.dat", 4)
-    codes = np.loadtxt(STREAM, usecols=1, dtype=int)
+    codes, selects = dynamic.read_stream(STREAM)
     recorded = np.arange(stimulus.WARMUP, len(codes))
     edges = (stimulus.FIRST_EDGE_NS + recorded * stimulus.PERIOD_NS) * 1e-9
     volts = measure.sample_at(time, outn - outp, edges + SAMPLE_AT_NS * 1e-9)
     start, stop = edges[0], edges[-1] + stimulus.PERIOD_NS * 1e-9
     window = (time >= start) & (time <= stop)
     current = -np.trapezoid((supply_a + supply_d)[window], time[window]) / (time[window][-1] - time[window][0])
-    return {"code_error_lsb": measure.code_error_lsb(codes[recorded], volts), "power_mw": 1e3 * vdd * current}
+
+    # Fit the period averages
+    bounds = np.append(edges, stop)
+    points = np.diff(np.searchsorted(time, bounds))
+    if points.min() < MIN_PERIOD_POINTS:
+        raise measure.MeasureError(f"a period holds only {points.min()} saved points, fewer than "
+                                   f"{MIN_PERIOD_POINTS}, so its average is not resolved")
+    averages = dynamic.period_averages(time, outn - outp, bounds)
+    switches = dynamic.switch_counts(selects)[recorded - 1]
+    fit = dynamic.stream_fit(averages, codes[recorded], codes[recorded - 1], switches)
+    return {"code_error_lsb": measure.code_error_lsb(codes[recorded], volts), "power_mw": 1e3 * vdd * current,
+            "stream_q_lsb": fit["q_lsb"], "stream_isi": fit["isi"], "stream_residual_lsb": fit["residual_lsb"],
+            "period_points_min": int(points.min())}
 
 
 def settling(folder):

@@ -2,10 +2,13 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
-from .measure import MeasureError, read_figures
+import numpy as np
+
+from .measure import MeasureError, read_columns, read_figures
 
 UNITS = 32
 FAILURES = re.compile(r"^\s*(error|fatal)\b|no such vector|simulation\(s\) aborted|measure .* failed|"
@@ -26,22 +29,26 @@ def signoff_paths():
 
 
 def run(name, body, names, timeout=600):
-    """Run one deck on the corner's header and cells, and return the figures it echoes under names."""
+    """Run one deck on the corner's header and cells, and return the figures it echoes under names,
+    with the CPU seconds of the run under cpu_s."""
     header, netlist, folder = signoff_paths()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     print(f"running {deck.name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder, timeout=timeout,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, check=False)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}")
     failure = FAILURES.search(text)
     if failure:
         raise MeasureError(f"{deck.name}: {failure[0].strip()}")
-    return dict(zip(names, read_figures(text, names)))
+    return {**dict(zip(names, read_figures(text, names))), "cpu_s": cpu}
 
 
 def _bus(prefix, count=UNITS):
@@ -287,3 +294,113 @@ echo "code_points = $&value"
     _check_points(name, figures, counts)
     return ([figures[key] for key in unit_names], figures["ref_a"], [figures[key] for key in level_names],
             {key: figures[key] for key in names})
+
+
+CORE = Path("spice/virel_core.sp")
+CLOCK_PERIOD_NS = 10.0
+FIRST_EDGE_NS = 2.0
+SELECT_EDGE_NS = 0.1
+
+
+def _pin_bus(name):
+    return " ".join(f"{name}{index}" for index in range(UNITS))
+
+
+def core_transient(selects, name="transition"):
+    """Differential output (outn less outp) of the whole analog core driven from its pins, with one row
+    of unit selects latched at each rising clock edge, and the clock edges at the pin.
+
+    The selects change at the falling edge ahead of the edge that latches them. Every gate line is
+    read at the middle of each cycle, and a run whose gates do not follow the selects fails."""
+    selects = np.asarray(selects, dtype=int)
+    if selects.ndim != 2 or selects.shape[1] != UNITS or selects.shape[0] < 2:
+        raise MeasureError(f"need two or more rows of {UNITS} unit selects")
+    core = CORE.resolve()
+    if not core.is_file():
+        raise MeasureError(f"{core} is missing")
+    cycles = selects.shape[0]
+    period = CLOCK_PERIOD_NS
+    stop = FIRST_EDGE_NS + cycles * period
+
+    # Give every distinct select waveform one source, and each pin its own resistance
+    waveforms, lines = {}, []
+    for unit in range(UNITS):
+        column = tuple(selects[:, unit])
+        if column not in waveforms:
+            source = f"sel{len(waveforms)}"
+            points, level = [f"0 {{{column[0]}*vdd}}"], column[0]
+            for index, select in enumerate(column[1:], 1):
+                if select != level:
+                    change = FIRST_EDGE_NS + index * period - period / 2
+                    points += [f"{change:.2f}n {{{level}*vdd}}", f"{change + SELECT_EDGE_NS:.2f}n {{{select}*vdd}}"]
+                    level = select
+            lines.append(f"V{source.upper()} {source} 0 PWL({' '.join(points)})")
+            waveforms[column] = source
+        lines.append(f"RD{unit} {waveforms[column]} d{unit} 500")
+    lines += [f"RUUT{unit} uut{unit} 0 1k" for unit in range(UNITS)]
+    gates = " ".join(f"v(xcore.gp{unit})" for unit in range(UNITS))
+    names = ["supply_v", "points"]
+
+    body = f""".include {core}
+
+* supplies and bias
+VDDA vdda 0 {{vdd}}
+VDDD vddd 0 {{vdd}}
+IBIAS vdda ibias 20u
+RIBIAS vdda ibias 10Meg
+CIBIAS ibias 0 1p
+
+* clock, first rising edge at {FIRST_EDGE_NS:g} ns
+VCLK clk_src 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS - 0.05:.2f}n 0.1n 0.1n {period / 2 - 0.1:.2f}n {period:g}n)
+RCLK clk_src clk 100
+
+* sequencer pins, idle
+VHI hi 0 {{vdd}}
+RCLKEN hi clk_en 1k
+RCALEN cal_en 0 1k
+RT0 t0 0 1k
+RT1 t1 0 1k
+RT2 t2 0 1k
+RCMPCLK cmp_clk 0 1k
+CCMP cmp_out 0 5f
+
+* unit selects
+{chr(10).join(lines)}
+
+XCORE vdda vddd 0 ibias clk clk_en cal_en {_pin_bus('d')}
++ {_pin_bus('uut')} t0 t1 t2 cmp_clk cmp_out outp outn virel_core
+CLOADP outp 0 0.3p
+CLOADN outn 0 0.3p
+.nodeset v(xcore.xlatch.q)=0 v(xcore.xlatch.qb)={{vdd}}
+
+.option klu
+.control
+set xtrtol=7
+save v(outp) v(outn) v(vddd) {gates}
+tran 1n {stop:g}n 0 1n
+let supply_v = v(vddd)[0]
+echo "supply_v = $&supply_v"
+let points = length(time)
+echo "points = $&points"
+wrdata {name}.dat v(outp) v(outn) {gates}
+.endc"""
+    figures = run(name, body, names)
+    record = signoff_paths()[2] / f"{name}.dat"
+    if not record.is_file():
+        raise MeasureError(f"{name}: {record} is missing")
+    columns = read_columns(record, 2 + UNITS)
+    time, outp, outn, gate_values = columns[0], columns[1], columns[2], np.array(columns[3:])
+    if time.size != figures["points"] or time[-1] < stop * 1e-9 * (1 - 1e-6):
+        raise MeasureError(f"{name}: the record holds {time.size} points up to {time[-1]:.4g} s, "
+                           f"not {figures['points']:g} up to {stop:g} ns")
+
+    # Check each gate line in the middle of each cycle
+    edges = (FIRST_EDGE_NS + period * np.arange(cycles + 1)) * 1e-9
+    middles = edges[:-1] + period / 2 * 1e-9
+    on = np.array([np.interp(middles, time, values) for values in gate_values]).T > figures["supply_v"] / 2
+    wrong = np.argwhere(on != (selects == 1))
+    if wrong.size:
+        cycle, unit = wrong[0]
+        raise MeasureError(f"{name}: {len(wrong)} gate states do not follow the selects, first gp{unit} "
+                           f"in cycle {cycle}")
+    return time, outn - outp, edges, figures["cpu_s"]
