@@ -146,6 +146,16 @@ def test_pattern_q_refuses_a_static_code():
         dynamic.pattern_q(averages, halves, patterns, LSB)
 
 
+def test_repeat_spread_finds_an_odd_cycle():
+    averages, halves, patterns, _ = core_run(0.0019, 0.01, -0.01)
+    assert dynamic.repeat_spread(averages, halves, patterns) < 1e-7
+    averages[7] += 50e-6
+    averages[0] += 1.0
+    assert dynamic.repeat_spread(averages, halves, patterns) == pytest.approx(50e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        dynamic.repeat_spread(averages[:-1], halves, patterns)
+
+
 @pytest.mark.parametrize("change", ["nan", "short", "lsb", "first", "no_slow", "unknown"])
 def test_pattern_q_garbled_input_fails(change):
     averages, halves, patterns, _ = core_run(0.001)

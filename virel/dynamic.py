@@ -173,3 +173,23 @@ def transition_sequence():
     halves = [0] + [1] * 4 + [0, 1] * 2 + [0] * 4
     patterns = [0] + [SLOW] * 4 + [FAST] * 4 + [SLOW] * 4
     return np.array(halves), np.array(patterns)
+
+
+def repeat_spread(averages, halves, patterns):
+    """Largest range of the period averages over counted cycles that should repeat exactly: those with
+    the same half on and the same half before."""
+    averages = np.asarray(averages, dtype=float)
+    halves = np.asarray(halves)
+    patterns = np.asarray(patterns)
+    if averages.ndim != 1 or averages.shape != halves.shape or averages.shape != patterns.shape:
+        raise MeasureError(f"need one half and one pattern for each of the {averages.size} period averages")
+    if not np.all(np.isfinite(averages)):
+        raise MeasureError("a period average is not finite")
+    counted = np.flatnonzero(patterns[1:] != 0) + 1
+    spread = 0.0
+    for half in (0, 1):
+        for before in (0, 1):
+            group = averages[counted[(halves[counted] == half) & (halves[counted - 1] == before)]]
+            if group.size > 1:
+                spread = max(spread, float(group.max() - group.min()))
+    return spread

@@ -259,6 +259,7 @@ def figures(inputs, seed):
 
     halves, patterns = dynamic.transition_sequence()
     transition_q = dynamic.pattern_q(inputs["transition_averages"], halves, patterns, lsb)
+    transition_repeat = dynamic.repeat_spread(inputs["transition_averages"], halves, patterns) / lsb
     print(f"switching term {transition_q:.3g} LSB a unit", flush=True)
 
     white, own_rng, stressed_rng = noise_records(noise / lsb, seed)
@@ -270,7 +271,7 @@ def figures(inputs, seed):
                           stressed_rng, transition_q)
 
     result = {"sndr_db": worst([array[case] for array in (own, stressed) for case in ("trimmed", "low_tone")], "min"),
-              "transition_q_lsb": transition_q}
+              "transition_q_lsb": transition_q, "transition_repeat_lsb": transition_repeat}
     for label, array in (("own", own), ("stressed", stressed)):
         result[f"{label}_sndr_db"] = array["trimmed"]
         result[f"{label}_low_tone_sndr_db"] = array["low_tone"]
