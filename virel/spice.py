@@ -371,6 +371,8 @@ XCORE vdda vddd 0 ibias clk clk_en cal_en {_pin_bus('d')}
 + {_pin_bus('uut')} t0 t1 t2 cmp_clk cmp_out outp outn virel_core
 CLOADP outp 0 0.3p
 CLOADN outn 0 0.3p
+
+* start the idle latch decided, because the operating point leaves it metastable
 .nodeset v(xcore.xlatch.q)=0 v(xcore.xlatch.qb)={{vdd}}
 
 .option klu
