@@ -13,10 +13,13 @@ XM6 master master_n vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 
 * true copy for the slave's second side
 XM7 master_buf master_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM8 master_buf master_n vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* inverted copy for the slave's first side
+XM26 master_copy master vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM27 master_copy master vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Slave latch, open while clk is high. Both sides are written through NMOS
 * gates, so the node that falls leads and only clk loads this stage.
-XM9 master_n clk slave_n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM9 master_copy clk slave_n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM10 master_buf clk slave vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * hold pair, minimum size so the gates win the write
 XM11 slave slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
