@@ -1,7 +1,9 @@
 * Switch driver timing and power
 .include ../spice/switch_driver.sp
 
-* supply
+* supplies, vdda for the gate pull-ups
+VDDA vdda_pin 0 {vdd}
+RDDA vdda_pin vdda 0.2
 VDDD vddd_pin 0 {vdd}
 RDDD vddd_pin vddd 0.2
 
@@ -105,7 +107,7 @@ RD30 dsrc30 d30 50
 VD31 dsrc31 0 pwl(0 {vdd} 45n {vdd} 45.1n 0)
 RD31 dsrc31 d31 50
 
-XDRV vddd 0 clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
+XDRV vdda vddd 0 clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
 + d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 uut_idle uut_idle uut_idle uut_idle uut_idle uut5
 + uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle
 + uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle uut_idle
@@ -317,7 +319,7 @@ RCOMr comr 0 2Meg
 CCOMr comr 0 4f
 
 .control
-save v(vddd_pin) i(vddd) v(clk) v(com0) v(com5) v(comr) v(gpr) v(gnr) v(gcr)
+save v(vddd_pin) i(vddd) i(vdda) v(clk) v(com0) v(com5) v(comr) v(gpr) v(gnr) v(gcr)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29)
 + v(d30) v(d31)
@@ -336,7 +338,8 @@ let half = supply / 2
 
 * average supply power over three cycles of random data
 meas tran supply_current avg i(vddd) from=12n to=42n
-let driver_power_mw = -1e3 * supply * supply_current
+meas tran gate_supply_current avg i(vdda) from=12n to=42n
+let driver_power_mw = -1e3 * supply * (supply_current + gate_supply_current)
 
 * Clock pin to the gp/gn crossing of unit 0, which toggles on every enabled
 * edge. A crossing that is missing leaves its preset (1 s, 0 V) to fail the limits.

@@ -18,8 +18,9 @@ IBIAS vdda ibias 20u
 RIBIAS vdda ibias 100Meg
 CIBIAS ibias 0 1p
 
-* driver levels at full-scale code, every unit on outp
-RGHI vddd ghi 200
+* Driver levels at full-scale code, every unit on outp. The drivers pull the
+* switch gates up from vdda.
+RGHI vdda ghi 200
 RGLO glo 0 200
 
 XARR vdda 0 vbn vbc outp outn cal ref ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi

@@ -1,6 +1,6 @@
 * Switch drivers
 
-.subckt unit_driver vddd vss clk clk_n d uut gp gn gc
+.subckt unit_driver vdda vddd vss clk clk_n d uut gp gn gc
 
 * master latch, open while clk is low
 * gate 0.6 against a keeper of L 1.5, so it still writes at ss, -40 C and 1.6 V
@@ -28,17 +28,19 @@ XM14 slave_n slave vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 XM15 uut_n uut vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM16 uut_n uut vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM17 gc uut_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM18 gc uut_n vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM18 gc uut_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Switch gate drivers, strong pull-up and weak pull-down for a crossing near
 * 1.5 V. The header is shared, as only one of gp and gn rises at a time, and is
 * cut by uut before gc pulls both gates low. On release the pull-ups overpower
 * the long gc pull-downs, so gp or gn is back before gc falls.
-XM19 rail uut vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM20 gp slave_n rail vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The gates are pulled up from vdda, the rail of the output loads. The switch
+* margin at full scale then no longer loses the 20 mV by which vddd may exceed vdda.
+XM19 rail uut vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM20 gp slave_n rail vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM21 gp slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM22 gp gc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM23 gn slave rail vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM23 gn slave rail vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM24 gn slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM25 gn gc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -48,7 +50,7 @@ CWN gn vss 10f
 CWC gc vss 10f
 .ends unit_driver
 
-.subckt switch_driver vddd vss clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
+.subckt switch_driver vdda vddd vss clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
 + d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 uut0 uut1 uut2 uut3 uut4 uut5
 + uut6 uut7 uut8 uut9 uut10 uut11 uut12 uut13 uut14 uut15 uut16 uut17 uut18 uut19 uut20 uut21 uut22
 + uut23 uut24 uut25 uut26 uut27 uut28 uut29 uut30 uut31 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10
@@ -88,39 +90,39 @@ CWLINE clk_line vss 60f
 CWLINEN clk_n_line vss 60f
 
 * unit drivers
-XD0 vddd vss clk_line clk_n_line d0 uut0 gp0 gn0 gc0 unit_driver
-XD1 vddd vss clk_line clk_n_line d1 uut1 gp1 gn1 gc1 unit_driver
-XD2 vddd vss clk_line clk_n_line d2 uut2 gp2 gn2 gc2 unit_driver
-XD3 vddd vss clk_line clk_n_line d3 uut3 gp3 gn3 gc3 unit_driver
-XD4 vddd vss clk_line clk_n_line d4 uut4 gp4 gn4 gc4 unit_driver
-XD5 vddd vss clk_line clk_n_line d5 uut5 gp5 gn5 gc5 unit_driver
-XD6 vddd vss clk_line clk_n_line d6 uut6 gp6 gn6 gc6 unit_driver
-XD7 vddd vss clk_line clk_n_line d7 uut7 gp7 gn7 gc7 unit_driver
-XD8 vddd vss clk_line clk_n_line d8 uut8 gp8 gn8 gc8 unit_driver
-XD9 vddd vss clk_line clk_n_line d9 uut9 gp9 gn9 gc9 unit_driver
-XD10 vddd vss clk_line clk_n_line d10 uut10 gp10 gn10 gc10 unit_driver
-XD11 vddd vss clk_line clk_n_line d11 uut11 gp11 gn11 gc11 unit_driver
-XD12 vddd vss clk_line clk_n_line d12 uut12 gp12 gn12 gc12 unit_driver
-XD13 vddd vss clk_line clk_n_line d13 uut13 gp13 gn13 gc13 unit_driver
-XD14 vddd vss clk_line clk_n_line d14 uut14 gp14 gn14 gc14 unit_driver
-XD15 vddd vss clk_line clk_n_line d15 uut15 gp15 gn15 gc15 unit_driver
-XD16 vddd vss clk_line clk_n_line d16 uut16 gp16 gn16 gc16 unit_driver
-XD17 vddd vss clk_line clk_n_line d17 uut17 gp17 gn17 gc17 unit_driver
-XD18 vddd vss clk_line clk_n_line d18 uut18 gp18 gn18 gc18 unit_driver
-XD19 vddd vss clk_line clk_n_line d19 uut19 gp19 gn19 gc19 unit_driver
-XD20 vddd vss clk_line clk_n_line d20 uut20 gp20 gn20 gc20 unit_driver
-XD21 vddd vss clk_line clk_n_line d21 uut21 gp21 gn21 gc21 unit_driver
-XD22 vddd vss clk_line clk_n_line d22 uut22 gp22 gn22 gc22 unit_driver
-XD23 vddd vss clk_line clk_n_line d23 uut23 gp23 gn23 gc23 unit_driver
-XD24 vddd vss clk_line clk_n_line d24 uut24 gp24 gn24 gc24 unit_driver
-XD25 vddd vss clk_line clk_n_line d25 uut25 gp25 gn25 gc25 unit_driver
-XD26 vddd vss clk_line clk_n_line d26 uut26 gp26 gn26 gc26 unit_driver
-XD27 vddd vss clk_line clk_n_line d27 uut27 gp27 gn27 gc27 unit_driver
-XD28 vddd vss clk_line clk_n_line d28 uut28 gp28 gn28 gc28 unit_driver
-XD29 vddd vss clk_line clk_n_line d29 uut29 gp29 gn29 gc29 unit_driver
-XD30 vddd vss clk_line clk_n_line d30 uut30 gp30 gn30 gc30 unit_driver
-XD31 vddd vss clk_line clk_n_line d31 uut31 gp31 gn31 gc31 unit_driver
+XD0 vdda vddd vss clk_line clk_n_line d0 uut0 gp0 gn0 gc0 unit_driver
+XD1 vdda vddd vss clk_line clk_n_line d1 uut1 gp1 gn1 gc1 unit_driver
+XD2 vdda vddd vss clk_line clk_n_line d2 uut2 gp2 gn2 gc2 unit_driver
+XD3 vdda vddd vss clk_line clk_n_line d3 uut3 gp3 gn3 gc3 unit_driver
+XD4 vdda vddd vss clk_line clk_n_line d4 uut4 gp4 gn4 gc4 unit_driver
+XD5 vdda vddd vss clk_line clk_n_line d5 uut5 gp5 gn5 gc5 unit_driver
+XD6 vdda vddd vss clk_line clk_n_line d6 uut6 gp6 gn6 gc6 unit_driver
+XD7 vdda vddd vss clk_line clk_n_line d7 uut7 gp7 gn7 gc7 unit_driver
+XD8 vdda vddd vss clk_line clk_n_line d8 uut8 gp8 gn8 gc8 unit_driver
+XD9 vdda vddd vss clk_line clk_n_line d9 uut9 gp9 gn9 gc9 unit_driver
+XD10 vdda vddd vss clk_line clk_n_line d10 uut10 gp10 gn10 gc10 unit_driver
+XD11 vdda vddd vss clk_line clk_n_line d11 uut11 gp11 gn11 gc11 unit_driver
+XD12 vdda vddd vss clk_line clk_n_line d12 uut12 gp12 gn12 gc12 unit_driver
+XD13 vdda vddd vss clk_line clk_n_line d13 uut13 gp13 gn13 gc13 unit_driver
+XD14 vdda vddd vss clk_line clk_n_line d14 uut14 gp14 gn14 gc14 unit_driver
+XD15 vdda vddd vss clk_line clk_n_line d15 uut15 gp15 gn15 gc15 unit_driver
+XD16 vdda vddd vss clk_line clk_n_line d16 uut16 gp16 gn16 gc16 unit_driver
+XD17 vdda vddd vss clk_line clk_n_line d17 uut17 gp17 gn17 gc17 unit_driver
+XD18 vdda vddd vss clk_line clk_n_line d18 uut18 gp18 gn18 gc18 unit_driver
+XD19 vdda vddd vss clk_line clk_n_line d19 uut19 gp19 gn19 gc19 unit_driver
+XD20 vdda vddd vss clk_line clk_n_line d20 uut20 gp20 gn20 gc20 unit_driver
+XD21 vdda vddd vss clk_line clk_n_line d21 uut21 gp21 gn21 gc21 unit_driver
+XD22 vdda vddd vss clk_line clk_n_line d22 uut22 gp22 gn22 gc22 unit_driver
+XD23 vdda vddd vss clk_line clk_n_line d23 uut23 gp23 gn23 gc23 unit_driver
+XD24 vdda vddd vss clk_line clk_n_line d24 uut24 gp24 gn24 gc24 unit_driver
+XD25 vdda vddd vss clk_line clk_n_line d25 uut25 gp25 gn25 gc25 unit_driver
+XD26 vdda vddd vss clk_line clk_n_line d26 uut26 gp26 gn26 gc26 unit_driver
+XD27 vdda vddd vss clk_line clk_n_line d27 uut27 gp27 gn27 gc27 unit_driver
+XD28 vdda vddd vss clk_line clk_n_line d28 uut28 gp28 gn28 gc28 unit_driver
+XD29 vdda vddd vss clk_line clk_n_line d29 uut29 gp29 gn29 gc29 unit_driver
+XD30 vdda vddd vss clk_line clk_n_line d30 uut30 gp30 gn30 gc30 unit_driver
+XD31 vdda vddd vss clk_line clk_n_line d31 uut31 gp31 gn31 gc31 unit_driver
 
 * reference driver, dumping outside calibration
-XDR vddd vss clk_line clk_n_line vss cal_en gpr gnr gcr unit_driver
+XDR vdda vddd vss clk_line clk_n_line vss cal_en gpr gnr gcr unit_driver
 .ends switch_driver

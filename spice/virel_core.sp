@@ -17,7 +17,7 @@ XARRAY vdda vss vbn vbc outp outn cal ref gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp
 XLOAD vdda vss outp outn output_load
 
 * switch drivers
-XDRIVER vddd vss clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17
+XDRIVER vdda vddd vss clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17
 + d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 uut0 uut1 uut2 uut3 uut4 uut5 uut6
 + uut7 uut8 uut9 uut10 uut11 uut12 uut13 uut14 uut15 uut16 uut17 uut18 uut19 uut20 uut21 uut22
 + uut23 uut24 uut25 uut26 uut27 uut28 uut29 uut30 uut31 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9
