@@ -4,6 +4,7 @@
 .include ../spice/output_load.sp
 .include ../spice/trim_dac.sp
 .include ../spice/preamp.sp
+.include ../spice/switch_driver.sp
 
 * supplies
 VDDA vdda_pin 0 {vdd}
@@ -18,10 +19,12 @@ IBIAS vdda ibias 20u
 RIBIAS vdda ibias 100Meg
 CIBIAS ibias 0 1p
 
-* Driver levels at full-scale code, every unit on outp. The drivers pull the
-* switch gates up from vdda.
-RGHI vdda ghi 200
-RGLO glo 0 200
+* Take the gate levels at full-scale code, every unit on outp, from one driver
+* holding a 0. Its gn sets every high gate and its gp every low one. Both
+* latches are open, and their NMOS pass devices write a 0 in full.
+VDH dh 0 0
+VCH ch 0 {vdd+vddd_offset}
+XDH vdda vddd 0 ch ch dh 0 glo ghi gch unit_driver
 
 XARR vdda 0 vbn vbc outp outn cal ref ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi
 + ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi glo glo glo glo glo glo glo
@@ -56,6 +59,8 @@ VR3G r3g 0 0
 VR3D r3d 0 0
 VR3S r3s 0 0
 XRSP r3d r3g r3s 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.nodeset v(xdh.master)=0 v(xdh.slave)=0 v(ghi)={vdd} v(glo)=0
 
 .control
 op
@@ -189,6 +194,15 @@ end
 let vbn_op = v(vbn)
 let vbc_op = v(vbc)
 let vgp_op = v(ghi)
+let vgn_op = v(glo)
+let level_drop_mv = 1000 * (v(vdda) - vgp_op)
+
+* A driver that did not settle to a 1 fails every margin.
+if vgp_op < v(vdda) - 0.3 | vgn_op > 0.1
+  let vds_m1 = -1
+  let vds_m2 = -1
+  let vds_sp = -1
+end
 let vout_op = v(outp)
 let m1_src = src{$&unit_m1}
 let m1_mid = mid{$&unit_m1}
@@ -197,7 +211,7 @@ let m2_com = com{$&unit_m2}
 let sp_com = com{$&unit_sp}
 let itrim_ua = 1e6 * i(vmt)
 let ipre_ua = 1e6 * i(vmp)
-print vout_op vbn_op vbc_op itrim_ua ipre_ua
+print vout_op vbn_op vbc_op vgp_op vgn_op level_drop_mv itrim_ua ipre_ua
 print unit_m1 unit_m2 unit_sp vds_m1 vds_m2 vds_sp
 set vds_m1 = $&vds_m1
 set vds_m2 = $&vds_m2

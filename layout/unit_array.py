@@ -10,7 +10,7 @@ from pathlib import Path
 M1_W = 3.4
 M1_L = 2.9
 RS_W = 1.41
-RS_L = 17.245
+RS_L = 15.4
 M2_W = 8.0
 M2_L = 0.18
 SWITCH_W = 2.0

@@ -3,10 +3,10 @@
 .subckt bias_mirror vdda vss ibias vbn vbc itrim ipre
 * Reference diode, one unit with its cascode. Rs is split as in the unit, so
 * the extra heads keep the mirror ratio over temperature.
-XRSB0 bsrc bres1 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
-XRSB1 bres1 bres2 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
-XRSB2 bres2 bres3 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
-XRSB3 bres3 vss vss sky130_fd_pr__res_high_po w=1.41 l=17.245
+XRSB0 bsrc bres1 vss sky130_fd_pr__res_high_po w=1.41 l=15.4
+XRSB1 bres1 bres2 vss sky130_fd_pr__res_high_po w=1.41 l=15.4
+XRSB2 bres2 bres3 vss sky130_fd_pr__res_high_po w=1.41 l=15.4
+XRSB3 bres3 vss vss sky130_fd_pr__res_high_po w=1.41 l=15.4
 XMB1Q0 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMB1Q1 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMB1Q2 bmid ibias bsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
@@ -36,7 +36,7 @@ XCF10 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 nf=1 ad=6.96 as=6.96 pd=
 
 * Leave the cascode out of the feeder. With it, vbc and the PMOS mirror would
 * bias each other and could rest at zero current.
-XRSF fsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=72.6
+XRSF fsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=65.219
 XMF1Q0 pgate ibias fsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMF1Q1 pgate ibias fsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMF1Q2 pgate ibias fsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
@@ -73,23 +73,23 @@ XMFT0 tgate ibias tstack1 vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 
 XMFT1 tstack1 ibias tstack2 vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMFT2 tstack2 ibias tstack3 vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMFT3 tstack3 ibias tsrc vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XRT0 tsrc tres1 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT1 tres1 tres2 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT2 tres2 tres3 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT3 tres3 tres4 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT4 tres4 tres5 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT5 tres5 tres6 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT6 tres6 tres7 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT7 tres7 tres8 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT8 tres8 tres9 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT9 tres9 tres10 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT10 tres10 tres11 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT11 tres11 tres12 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT12 tres12 tres13 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT13 tres13 tres14 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT14 tres14 tres15 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT15 tres15 tres16 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRT16 tres16 vss vss sky130_fd_pr__res_high_po w=1.41 l=31.9
+XRT0 tsrc tres1 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT1 tres1 tres2 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT2 tres2 tres3 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT3 tres3 tres4 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT4 tres4 tres5 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT5 tres5 tres6 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT6 tres6 tres7 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT7 tres7 tres8 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT8 tres8 tres9 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT9 tres9 tres10 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT10 tres10 tres11 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT11 tres11 tres12 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT12 tres12 tres13 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT13 tres13 tres14 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT14 tres14 tres15 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT15 tres15 tres16 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRT16 tres16 vss vss sky130_fd_pr__res_high_po w=1.41 l=28.589
 
 * trim mirror, 1:1 in strong inversion, 128 um2 a side for 1% matching
 XMPTD0 tgate tgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -101,16 +101,19 @@ XMPT1 itrim tgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as
 XMPT2 itrim tgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPT3 itrim tgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Cascode bias. The long diode sits 0.3 V above M2's Vgs, which puts M1's Vds
-* about 80 mV above its Vdsat at ss_cold, and the five Rs replicas track src.
+* Cascode bias. The five Rs replicas track src. The short diode's Vgs falls with
+* ff devices and heat about as far as M2's, where a long one stays flat, so mid
+* drops there and M2 keeps its room when the gate level falls. XRC5 sets M1's Vds
+* about 75 mV above its Vdsat at ss_cold.
 XMPC0 vbc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC1 vbc pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC vbc vbc csrc vss sky130_fd_pr__nfet_01v8 w=1 l=8.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRC0 csrc cres1 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRC1 cres1 cres2 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRC2 cres2 cres3 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRC3 cres3 cres4 vss sky130_fd_pr__res_high_po w=1.41 l=72.6
-XRC4 cres4 vss vss sky130_fd_pr__res_high_po w=1.41 l=72.6
+XMC vbc vbc csrc vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.6 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XRC0 csrc cres1 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRC1 cres1 cres2 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRC2 cres2 cres3 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRC3 cres3 cres4 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRC4 cres4 cres5 vss sky130_fd_pr__res_high_po w=1.41 l=65.219
+XRC5 cres5 vss vss sky130_fd_pr__res_high_po w=1.41 l=265
 
 * vbc decoupling, 2 pF
 XCC vss vbc vss vss sky130_fd_pr__nfet_01v8 w=12 l=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

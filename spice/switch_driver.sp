@@ -28,15 +28,27 @@ XM14 slave_n slave vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 XM15 uut_n uut vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM16 uut_n uut vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM17 gc uut_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM18 gc uut_n vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM18 gc uut_n level vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Gate level. The switch gates are pulled up from vdda, the rail of the output
+* loads, so the switch margin at full scale does not lose the 20 mV by which vddd
+* may exceed vdda. Three stacked LVT diodes conduct only where the thresholds are
+* low, so their current through XRLEVEL lowers the level with the switch
+* threshold: 0.3 mV at ss_cold, 15 mV at tt, 61 mV at the hot, low-supply crossing
+* and 103 mV at ff_hot. gc shares the level, so com sits where it does in use
+* while a unit is measured.
+* Keep XRLEVEL this short and the diodes small. Wide diodes, or twice the length, left a
+* slow recovery of the level after each gate edge that took settling past 5 ns.
+XRLEVEL vdda level vss sky130_fd_pr__res_high_po w=0.35 l=1.6
+XMC1 level level clamp1 vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMC2 clamp1 clamp1 clamp2 vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMC3 clamp2 clamp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * Switch gate drivers, strong pull-up and weak pull-down for a crossing near
 * 1.5 V. The header is shared, as only one of gp and gn rises at a time, and is
 * cut by uut before gc pulls both gates low. On release the pull-ups overpower
 * the long gc pull-downs, so gp or gn is back before gc falls.
-* The gates are pulled up from vdda, the rail of the output loads. The switch
-* margin at full scale then no longer loses the 20 mV by which vddd may exceed vdda.
-XM19 rail uut vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM19 rail uut level vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM20 gp slave_n rail vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM21 gp slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM22 gp gc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,13 +3,15 @@
 * Bring src out as a port, so that the array names it xuN_src in the schematic
 * as in its extraction, where benches reach it through the core
 .subckt unit_cell vss vbn vbc outp outn cal gp gn gc src
-* Source resistor, 17 kOhm for gm*Rs about 3.5 and 0.2% sigma, in four segments
-* for the common centroid. The model adds a head to every segment, so each is
-* 17.245 rather than 72.6/4 long: the four sum to the one l=72.6 resistor at tt, 27 C.
-XRS0 src n1 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
-XRS1 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
-XRS2 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=17.245
-XRS3 n3 vss vss sky130_fd_pr__res_high_po w=1.41 l=17.245
+* Source resistor in four segments for the common centroid. 15.3 kOhm gives
+* gm*Rs about 3.2 and 0.2% sigma, and its drop leaves M1 and M2 the room that a
+* gate level lowered at the hot, low-supply crossing takes from them. The model
+* adds a head to every segment, so each is 15.4 rather than 65.219/4 long: the
+* four sum to the one l=65.219 resistor at tt, 27 C.
+XRS0 src n1 vss sky130_fd_pr__res_high_po w=1.41 l=15.4
+XRS1 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=15.4
+XRS2 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=15.4
+XRS3 n3 vss vss sky130_fd_pr__res_high_po w=1.41 l=15.4
 
 * current source in four quarters for the common centroid, gm/ID about 10
 XM1Q0 mid vbn src vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
@@ -36,7 +38,7 @@ XSC cal gc com vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.
 * Every terminal of a dummy is on vss. Only one dummy a side is kept here, and the
 * layout completes the ring around the array.
 .subckt unit_dummy vss
-XRS vss vss vss sky130_fd_pr__res_high_po w=1.41 l=72.6
+XRS vss vss vss sky130_fd_pr__res_high_po w=1.41 l=65.219
 XM1Q0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XM1Q1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XM1Q2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=2.9 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
