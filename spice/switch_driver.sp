@@ -37,12 +37,16 @@ XM18 gc uut_n level vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87
 * threshold: 0.3 mV at ss_cold, 15 mV at tt, 61 mV at the hot, low-supply crossing
 * and 103 mV at ff_hot. gc shares the level, so com sits where it does in use
 * while a unit is measured.
-* Keep XRLEVEL this short and the diodes small. Wide diodes, or twice the length, left a
-* slow recovery of the level after each gate edge that took settling past 5 ns.
+* Keep XRLEVEL this short and the diodes small. Wide diodes, or twice the
+* length, left a slow recovery of the level after each gate edge that took
+* settling past 5 ns.
 XRLEVEL vdda level vss sky130_fd_pr__res_high_po w=0.35 l=1.6
 XMC1 level level clamp1 vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XMC2 clamp1 clamp1 clamp2 vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XMC3 clamp2 clamp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* About 100 fF on the level supplies the gate edge, which keeps the gp and gn
+* crossing near 1.45 V and gp or gn back 0.13 ns before gc falls at ss_cold.
+XMCAP vss level vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Switch gate drivers, strong pull-up and weak pull-down for a crossing near
 * 1.5 V. The header is shared, as only one of gp and gn rises at a time, and is
