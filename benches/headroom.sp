@@ -197,7 +197,7 @@ let vgp_op = v(ghi)
 let vgn_op = v(glo)
 let level_drop_mv = 1000 * (v(vdda) - vgp_op)
 
-* A driver that did not settle to a 1 fails every margin.
+* A driver that settled to the wrong state fails every margin.
 if vgp_op < v(vdda) - 0.3 | vgn_op > 0.1
   let vds_m1 = -1
   let vds_m2 = -1
