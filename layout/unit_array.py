@@ -33,19 +33,37 @@ MARGIN = 4.5
 LANE_X = [0.45 + 0.95 * k for k in range(8)]
 MID_B, SRC_A, SRC_B, MID_A, N1_A, N2_A, N3_B, N2_B = range(8)
 
-# Channel tracks: width and pitch
+# mid tracks above the array: width and pitch
 MID_TRACK = (0.4, 0.8)
-SRC_TRACK = (0.6, 1.0)
-N2_TRACK = (1.0, 1.4)
+
+# Below the array, src and n2 each cross from a position's near column to its
+# far one on a met3 track. The longest crossings take the tracks nearest the
+# array, and each track is made as wide as gives every position the same
+# resistance of track and met2 stubs, at the kit's sheet resistances.
+MET2_OHMS = 0.125
+MET3_OHMS = 0.047
+LANE_WIDTH = 0.3
+CROSSING_PITCH = 0.9
+CROSSING_WIDTH = (0.4, 0.6)
+CROSSING_GAP = 0.4
 
 # Switch row: cell pitch, diffusion and mid riser in a cell, and the width and
 # pitch of the met4 buses. The buses run straight over the drains of SP, SC and
 # SN, with cal between outp and outn and no other met4 beside them.
-SWITCH_PITCH = 4.8
+SWITCH_PITCH = 5.2
 DIFF_X = 1.95
 MID_X = 3.0
 BUS_WIDTH = 0.34
 BUS_PITCH = 4.5
+
+# Gate lines on met2 from the left of a switch cell, between two grounded
+# shields: the inner one beside gn and the one at the cell's right edge, which
+# faces the next cell's gp. gp and gn each have gc on one side and a shield on
+# the other. The lines rise STUB_RISE above the top tap.
+GATE_LINE_X = {"gp": 0.275, "gc": 0.725, "gn": 1.175}
+SHIELD_X = (1.625, SWITCH_PITCH - 0.175)
+SHIELD_WIDTH = 0.2
+STUB_RISE = 1.85
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
@@ -72,6 +90,36 @@ def placement(position):
 
 def placement_table():
     return {position: placement(position) for position in range(POSITIONS)}
+
+
+def crossing_length(position, near_lane, far_lane):
+    near, far = position, POSITIONS - 1 - position
+    return abs((far - near) * COLUMN + LANE_X[far_lane] - LANE_X[near_lane])
+
+
+def crossing_plan(near_lane, far_lane, first_depth):
+    """Each position's track below the array: depth of its centre, width, and ohms of track and stubs.
+
+    The stubs run on the lanes from the array down to the track and back up."""
+    order = sorted(range(POSITIONS), key=lambda position: (-abs(POSITIONS - 1 - 2 * position), position))
+    depth = lambda rank: first_depth + (rank + 0.5) * CROSSING_PITCH
+    stubs = lambda rank: 2 * depth(rank) * MET2_OHMS / LANE_WIDTH
+    lengths = {position: crossing_length(position, near_lane, far_lane) for position in order}
+    narrowest, widest = CROSSING_WIDTH
+    target = max(stubs(rank) + MET3_OHMS * lengths[position] / widest for rank, position in enumerate(order))
+    plan = {}
+    for rank, position in enumerate(order):
+        room = target - stubs(rank)
+        width = widest if room <= 0 else min(max(MET3_OHMS * lengths[position] / room, narrowest), widest)
+        width = round(width / 0.01) * 0.01
+        plan[position] = (depth(rank), width, stubs(rank) + MET3_OHMS * lengths[position] / width)
+    return plan
+
+
+def crossing_plans():
+    """Tracks of src (nearest the array) and of n2 (below them)."""
+    n2_depth = 2 * CROSSING_GAP + POSITIONS * CROSSING_PITCH
+    return {"src": crossing_plan(SRC_A, SRC_B, CROSSING_GAP), "n2": crossing_plan(N2_A, N2_B, n2_depth)}
 
 
 def slot_centre(row, column):
@@ -312,7 +360,7 @@ def draw_switch_cell(drawing, x, y, nets, stub_top, bus_y, lane_from=None):
     com_x = diff_x + FINGER_MAX + 0.25
     mid_x = x + MID_X
     drain_x = {"outp": diff_x + 0.35, "cal": diff_x + 1.0, "outn": diff_x + 1.65}
-    gate_line_x = {"gc": x + 1.15, "gp": x + 0.7, "gn": x + 0.25}
+    gate_line_x = {role: x + offset for role, offset in GATE_LINE_X.items()}
     bar_x = x + 1.0
     vbc_y = y + 1.25
 
@@ -346,6 +394,14 @@ def draw_switch_cell(drawing, x, y, nets, stub_top, bus_y, lane_from=None):
     column_top = (top_tap if dummy else max(joined)) + 0.185
     drawing.rect("met2", com_x - 0.15, min(joined) - 0.185, com_x + 0.15, column_top)
     lines_from = min(centre for role, centre in gate_rows if role != "vbc") - 0.3
+
+    # Shield the gate lines on met2 from com on the left and from the cell's own devices on the right
+    for shield_x in SHIELD_X:
+        shield_x += x
+        drawing.rect("met2", shield_x - SHIELD_WIDTH / 2, y + 0.5, shield_x + SHIELD_WIDTH / 2, top_tap + STUB_RISE)
+        for tap_y in (y + 0.5, top_tap):
+            drawing.via1(shield_x, tap_y)
+            drawing.rect("met2", shield_x - 0.13, tap_y - 0.16, shield_x + 0.13, tap_y + 0.16)
     if dummy:
         drawing.via1(com_x, top_tap)
         gate_centres = [centre for _, centre in gate_rows]
@@ -415,9 +471,8 @@ def draw(path):
     switch_x = lambda column: column_x(REFERENCE) + (column - REFERENCE) * SWITCH_PITCH
 
     # Vertical plan, bottom up
-    n2_base = 1.0
-    src_base = n2_base + POSITIONS * N2_TRACK[1] + 0.4
-    array_base = src_base + POSITIONS * SRC_TRACK[1] + 0.4
+    plans = crossing_plans()
+    array_base = 1.0 + 2 * CROSSING_GAP + 2 * POSITIONS * CROSSING_PITCH
     array_top = array_base + (ROWS + 2) * ROW + CHANNEL
     mid_base = array_top + 0.8
     track_y = lambda base, pitch, position: base + pitch[0] / 2 + position * pitch[1]
@@ -481,16 +536,18 @@ def draw(path):
                 for channel in range(ROWS + 3):
                     drawing.via1(x, array_base + channel * ROW + CHANNEL / 2)
 
-    # Channel tracks join each position's two columns
+    # Channel tracks join each position's two columns, mid above the array and src and n2 below
     for position in range(POSITIONS):
         near, far = position, POSITIONS - 1 - position
-        for base, pitch, near_lane, far_lane, upward in ((mid_base, MID_TRACK, MID_A, MID_B, True),
-                                                         (src_base, SRC_TRACK, SRC_A, SRC_B, False),
-                                                         (n2_base, N2_TRACK, N2_A, N2_B, False)):
-            y = track_y(base, pitch, position)
+        mid_y = track_y(mid_base, MID_TRACK, position)
+        tracks = [(mid_y, MID_TRACK[0], MID_A, MID_B, True)]
+        for stack, near_lane, far_lane in (("src", SRC_A, SRC_B), ("n2", N2_A, N2_B)):
+            depth, track_width, _ = plans[stack][position]
+            tracks.append((array_base - depth, track_width, near_lane, far_lane, False))
+        for y, track_width, near_lane, far_lane, upward in tracks:
             ends = (lane_x(near, near_lane), lane_x(far, far_lane))
             reach = ends + ((switch_x(position) + MID_X,) if upward else ())
-            drawing.rect("met3", min(reach) - 0.165, y - pitch[0] / 2, max(reach) + 0.165, y + pitch[0] / 2)
+            drawing.rect("met3", min(reach) - 0.165, y - track_width / 2, max(reach) + 0.165, y + track_width / 2)
             for x in ends:
                 drawing.via2(x, y)
                 if upward:
@@ -504,7 +561,7 @@ def draw(path):
     for column in (-1, POSITIONS):
         buses, top_tap = draw_switch_cell(drawing, switch_x(column), switch_base, dummy_nets, 0, {})
     row_top = top_tap + 0.25
-    stub_top = row_top + 1.6
+    stub_top = top_tap + STUB_RISE
     for column in range(POSITIONS):
         name = unit_name(column)
         suffix = "r" if name == "ur" else name[1:]

@@ -73,3 +73,36 @@ def test_slot_off_the_grid_is_found():
     table = copy.deepcopy(layout.placement_table())
     table[0]["quarters"][3] = (4, 0)
     assert any("off the grid" in problem for problem in layout.slot_errors(table))
+
+
+# Wiring of the Rs path and the gate lines
+
+def test_crossings_have_equal_resistance():
+    for stack, plan in layout.crossing_plans().items():
+        ohms = [entry[2] for entry in plan.values()]
+        print(f"{stack}: {min(ohms):.2f} to {max(ohms):.2f} Ohm")
+        assert len(ohms) == layout.POSITIONS
+        assert max(ohms) - min(ohms) < 0.5
+
+
+def test_crossing_of_unit_0():
+    depth, width, ohms = layout.crossing_plans()["src"][0]
+    stubs = 2 * (layout.CROSSING_GAP + 0.5 * layout.CROSSING_PITCH) * 0.125 / 0.3
+    track = 0.047 * ((layout.POSITIONS - 1) * layout.COLUMN + 0.95) / width
+    assert depth == pytest.approx(layout.CROSSING_GAP + 0.5 * layout.CROSSING_PITCH)
+    assert ohms == pytest.approx(stubs + track)
+
+
+def test_crossing_tracks_keep_their_spacing():
+    for plan in layout.crossing_plans().values():
+        tracks = sorted((depth, width) for depth, width, _ in plan.values())
+        for (upper, upper_width), (lower, lower_width) in zip(tracks, tracks[1:]):
+            assert lower - upper - (upper_width + lower_width) / 2 >= 0.3 - 1e-9
+
+
+def test_gate_lines_see_the_same_neighbours():
+    lines = layout.GATE_LINE_X
+    inner, edge = layout.SHIELD_X
+    left_shield = edge - layout.SWITCH_PITCH
+    assert lines["gc"] - lines["gp"] == pytest.approx(lines["gn"] - lines["gc"])
+    assert lines["gp"] - left_shield == pytest.approx(inner - lines["gn"])
