@@ -187,6 +187,10 @@ VPROBEC cal_load cal DC 0 AC 0
 CLOADP outp_load 0 0.3p
 CLOADN outn_load 0 0.3p
 
+* The array configuration extracts wire resistance, where an operating point
+* without these options took over 10 minutes and with them about 25 s. The
+* 1 TOhm shunt adds no imaginary part to the admittance read below.
+.option klu rshunt=1e12
 .control
 * Read each capacitance from the array's admittance at 10 MHz. Below a few MHz
 * vbc and the units' source nodes still follow the output, which reads as extra

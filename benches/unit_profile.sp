@@ -16,14 +16,9 @@ IBIAS vdda ibias 20u
 RIBIAS vdda ibias 100Meg
 CIBIAS ibias 0 1p
 
-* Step sel through the units, 10 ns each, so that every unit is alone on outp
-* in turn. Every other unit stays on outn, and the reference unit stays on ref.
-VSEL sel 0 PWL(0 0 10n 0 10.5n 1 20n 1 20.5n 2 30n 2 30.5n 3 40n 3 40.5n 4 50n 4 50.5n 5 60n 5 60.5n
-+ 6 70n 6 70.5n 7 80n 7 80.5n 8 90n 8 90.5n 9 100n 9 100.5n 10 110n 10 110.5n 11 120n 11 120.5n 12
-+ 130n 12 130.5n 13 140n 13 140.5n 14 150n 14 150.5n 15 160n 15 160.5n 16 170n 16 170.5n 17 180n 17
-+ 180.5n 18 190n 18 190.5n 19 200n 19 200.5n 20 210n 20 210.5n 21 220n 21 220.5n 22 230n 22 230.5n 23
-+ 240n 23 240.5n 24 250n 24 250.5n 25 260n 25 260.5n 26 270n 26 270.5n 27 280n 27 280.5n 28 290n 28
-+ 290.5n 29 300n 29 300.5n 30 310n 30 310.5n 31)
+* Steer one unit at a time onto outp with sel. Every other unit stays on outn,
+* and the reference unit stays on ref.
+VSEL sel 0 0
 BGP0 gpdrv0 0 V = {vdd} * max(0, min(1, 2.5 - 5 * abs(v(sel) - 0)))
 BGN0 gndrv0 0 V = {vdd} - v(gpdrv0)
 RGP0 gpdrv0 gp0 200
@@ -171,22 +166,19 @@ XPRE vdda 0 ipre cal_en cal ref pre_p pre_n preamp
 
 .option klu rshunt=1e12
 .control
-* The extracted array with wire resistance needs gmin stepping at every point
-* of a DC sweep, about 35 s each. A transient from one operating point steps
-* through the units in a fraction of that and agrees with the DC points to 1e-6.
-save vip#branch
-tran 0.5n 320n
-linearize
+* Every point of this sweep takes gmin stepping on the array with wire
+* resistance, about 25 s each at tt. A transient through the units from one
+* operating point was faster but read every unit after the first about 0.06%
+* low 7 ns after its step, against the DC points.
+dc vsel 0 31.5 1
 let unit = i(vip)
 let points = length(unit)
 echo "sweep_points = $&points"
 
-* report the mean of the last 3 ns of each unit's window
+* report each unit's current alone on outp
 let k = 0
 while k < 32
-  let first = 20 * k + 14
-  let last = 20 * k + 20
-  let value = mean(unit[first, last])
+  let value = unit[k]
   echo "unit_a_$&k = $&value"
   let k = k + 1
 end

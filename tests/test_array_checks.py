@@ -128,14 +128,14 @@ def write_log(folder, points, currents):
 def test_profile_reads_the_run(tmp_path, capsys):
     currents = [20e-6] * 32
     currents[9] = 20.04e-6
-    write_log(tmp_path, 641, currents)
+    write_log(tmp_path, 32, currents)
     array_checks.profile_main(tmp_path)
     printed = capsys.readouterr().out
     assert "unit_profile_pct = 0.19" in printed
 
 
 def test_short_sweep_fails(tmp_path):
-    write_log(tmp_path, 640, [20e-6] * 32)
+    write_log(tmp_path, 31, [20e-6] * 32)
     with pytest.raises(MeasureError, match="points"):
         array_checks.profile_main(tmp_path)
 
@@ -146,6 +146,6 @@ def test_missing_run_fails(tmp_path):
 
 
 def test_missing_unit_fails(tmp_path):
-    write_log(tmp_path, 641, [20e-6] * 31)
+    write_log(tmp_path, 32, [20e-6] * 31)
     with pytest.raises(MeasureError, match="unit_a_31"):
         array_checks.profile_main(tmp_path)

@@ -9,7 +9,7 @@ from pathlib import Path
 from .measure import MeasureError, read_figures
 
 UNITS = 32
-SWEEP_POINTS = 641
+SWEEP_POINTS = UNITS
 SUFFIXES = [str(index) for index in range(UNITS)] + ["r"]
 GATE = re.compile(r"g[pnc](\d+|r)")
 NODE = re.compile(r"xu(\d+|r)_(com|mid)")
