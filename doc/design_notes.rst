@@ -31,6 +31,45 @@ Switch driver
 
 **A bench check that could not fail.** In ngspice control code, ``{$&k}`` inside ``foreach`` kept its braces in the node name, so every comparison was false and the capture check passed with a dead clock. The bench uses ``set idx = "$&k"`` and ``$idx``, and ``gt`` and ``lt`` in place of ``>`` and ``<``, which ``let`` takes for redirection. A run with ``clk_en`` held high now reports 95 hold errors, as it must.
 
+**A switching delay that depended on the direction.** The ``model`` bench's pattern transient gave 0.000181 LSB a switching unit on the schematic at tt, with every coupling of the layout absent. The driver bench showed why: the gate crossing came 0.3026 and 0.3035 ns after the clock for one direction of the data and 0.2999 and 0.2992 ns for the other, about 3.6 ps apart. A unit that moves one way late and the other way early leaves an error of half that skew in every period in which it switches, with the same sign for both directions, and 3.6 ps over 10 ns is 0.00018 LSB. The slave's first side was written from ``master_n``, which also drives the master's keeper and the inverter that makes ``master_buf``, while the second side was written from ``master_buf``, which drives nothing else. The first side is now written from an inverter of its own (XM26, XM27) that drives only its pass gate. The crossings are now 0.5 ps apart and the term is 0.000019 LSB on the schematic at tt (``signoff sim`` of the ``model`` and ``driver`` benches).
+
+**Switch margin at the hot, low-supply crossing with vddd high.** At hot_low_supply_ff with ``vddd`` 20 mV above ``vdda``, the output switches kept 6.6 mV of saturation margin at full scale on nominal devices and -1.6 to 6.5 mV on three mismatch samples (extracted array), against the 50 mV booked for switch threshold mismatch. With the gates at a fixed rail the margin is about V_th,sw - I_FS·R_L plus the height of that rail above ``vdda``. Every switch that was tried loses 190 to 210 mV of it between ss_cold and the crossing, because the switch threshold falls by about 150 mV with ff devices and heat while R_L grows. The switch therefore holds 200 mV at ss_cold that M1 and M2 cannot use. Three changes recover the margin:
+
+- The drivers pull the switch gates and ``gc`` up from ``vdda``, the rail of the loads, which takes the 20 mV port allowance out of the margin (23.1 mV nominal, 14.5 to 22.6 mV on the samples).
+- Each driver's gate level hangs from ``vdda`` through a res_high_po of W 0.35, L 1.6 and is loaded by three stacked LVT diodes of W 6.5, L 0.15. They conduct only where the thresholds are low, so the level falls by 0.3 mV at ss_cold, 15 mV at tt, 61 mV at the crossing and 103 mV at ff_hot. It is a fixed network with no loop, and each driver's level carries only its own gates. A MOS capacitor of about 100 fF on the level supplies the gate edge.
+- Rs is 10% shorter (segments of L 15.4), which gives M1 and M2 about 39 mV more room at every corner, and the ``vbc`` diode is W 1.2, L 0.6 in place of W 1, L 8.3, with 265 um of res_high_po (XRC5) below the five Rs replicas. The short diode's Vgs falls with heat and ff devices much as M2's does, so ``mid`` drops at the crossing and M2 keeps its room there.
+
+.. list-table:: Saturation margins at full scale (mV), extracted array, ``signoff sim`` of the ``headroom`` bench
+   :header-rows: 1
+
+   * - Design
+     - ss_cold M1, M2, SP
+     - Crossing with vddd high, M1, M2, SP
+     - SP on three samples
+   * - Before
+     - 66.8, 65.7, 200.6
+     - 105.3, 29.1, 6.6
+     - -1.6 to 6.5
+   * - Gates from vdda
+     - 65.6 at least
+     - 102.8, 16.2, 23.1
+     - 14.5 to 22.6
+   * - Gates from vdda, level network, Rs and vbc diode
+     - 73.8, 96.9, 200.9
+     - 77.5, 37.3, 74.3
+     - 63.1 to 73.0
+
+The cost is power. The level networks draw their current from ``vdda``, so supply power at tt rose from 1.65 to 2.00 mW, and the 33 drivers draw 3.05 mW at ff_hot against 0.33 mW before. Noise at tt rose from 20.7 to 22.2 uV with the shorter Rs. Attempts that did not work, at the crossing with ``vddd`` high (schematic unless stated):
+
+- A narrower switch lowers ``com`` at every corner, but it takes about twice as much room below ``com`` at ss_cold as it gives SP at the crossing, because its own Vdsat grows. SP of W 1, L 0.15 gave 30.8 mV while M2 fell to 16.3 mV at ss_cold. With Rs 20% shorter, M1 quarters of W 5.9, L 1.67 and SP of W 0.6, L 0.15, SP had 66 mV on nominal devices with equal rails but 15.9 to 33.3 mV on three samples, and M2 fell to -44.7 mV, because narrow switches carry far more threshold mismatch.
+- Switches longer than L 0.18 lose threshold and gain Vdsat, LVT switches end 60 to 170 mV in triode, and the thick-oxide nfet_g5v0d10v5 moves ``com`` by 150 to 205 mV between the corners. At W 16, L 0.5 it reached 59 mV, but ``com`` sat 119 mV lower at ss_cold and each switch put about eight times the drain area on ``outp``.
+- Rs 15% shorter, or M1 quarters of W 4.8, L 2.05 (same area), gave 58 and 37 mV more room below ``com`` at ss_cold but left SP at 6.4 mV, because room below ``com`` does not move it.
+- A plain resistive drop in each driver, without a load that follows the threshold, would cost by estimate 1 to 3 mW for edges near today's speed. A shared gate rail would move the ``com`` node of every on unit with its code-dependent droop.
+- Three nfet_01v8 diodes of W 112 to 240, L 0.18, on a level fed through L 3.3 of res_high_po, gave the margin (SP 60 to 77 mV) but settling of 6.3 ns at the crossing, 5.15 ns at ss_cold and 4.2 ns at tt. The diodes' capacitance discharged into the level at each gate edge and recharged through the resistor, which left a tail on every switch gate. LVT diodes of W 6 and W 3 with L 3.3 gave 4.96 and 4.59 ns, and W 5 with L 1.6 gave 3.62 ns.
+- Without the 100 fF on the level, the weaker pull-up moved the gp and gn crossing from 1.53 to 1.31 V at ss_cold, ``com`` dipped to 0.29 V against 0.59 V, and gp or gn came back only 37 ps before ``gc`` fell, against 0.20 ns before. The capacitor gives 1.45 V and 0.13 ns, and costs 0.39 ns of settling at ss_cold.
+- A ``vbc`` diode of W 0.6, L 0.3 gave M2 8 mV more at the crossing than W 1.2, L 0.6, but ``vbc`` spread by ±14 mV over three samples.
+- The first headroom bench drove the gate level from a driver holding a 1, and one run settled in the wrong state. The bench now holds a 0 and fails every margin if the driver settles wrong.
+
 Trim DAC and comparator
 -----------------------
 
@@ -115,6 +154,12 @@ Layout of the array
 
 **Probes built in control code.** The headroom bench built the names of the units' inner nets in a loop, which signoff cannot map onto the extracted array, so the run failed with missing vectors. Every probe is now written out literally, and the loop reads those vectors.
 
+**Gate lines beside com in the switch row.** Each switch cell's ``com`` column ran on met2 0.55 um from the next cell's ``gn`` line, which gave 0.58 fF across 195 gate-to-``com`` pairs and 0.0019 LSB a switching unit in the function stream at tt. The gate lines now run in the order gp, gc, gn between two grounded met2 shields tied to both tap rails, one beside gn and one at the cell's right edge facing the next cell's gp, so gp and gn each see gc on one side and a shield on the other. At the old 4.8 um pitch the largest capacitance left from a gate line to another unit's ``com`` or ``mid`` was 0.0101 fF, from gp to the met1 ``com`` pads of the cell on its left across the shield. A 5.2 um pitch brought it to 0.0058 fF, and ``com`` fell to 2.8 to 3.0 fF of wiring.
+
+**Wire resistance in the Rs path.** Each unit's Rs path crosses from its near column to its far column twice below the array, at ``src`` and at the n2 join, and the met2 stubs to the met3 tracks were as long as the track's place in the stack. With resistance extracted, unit current went from -0.123% (u0) to +0.082% (u31) of the mean at tt (ngspice by hand on the resistive netlist of that layout). The longest crossings now take the tracks nearest the array, and each track is 0.4 to 0.6 um wide at 0.9 um pitch, chosen so that track and stubs add to the same resistance for every position at the kit's sheet resistances (24.8 to 25.3 Ohm for ``src``, 49.9 to 50.1 Ohm for n2). The profile read 0.015 to 0.017% at the three corners with the earlier Rs length.
+
+**Simulating the array with wire resistance.** With "rc", Magic writes vss as 1,412 nodes and about 89,500 resistors, and every DC point then needs dynamic gmin stepping, about 25 s a point with KLU and a 1 TOhm shunt. Without the shunt and with the default solver, one operating point of ``array_cap`` ran over 10 minutes. A transient through the 32 units, 10 ns each, took 5.5 minutes and read every unit after the first about 0.06% low against DC points of the same netlist, so the ``unit_profile`` bench sweeps in DC, 32 points, 12 to 14 CPU-minutes a corner. ``array_cap`` got ``klu rshunt=1e12`` and takes 3 to 4 minutes a corner.
+
 Co-simulation and run time
 --------------------------
 
@@ -131,12 +176,22 @@ Co-simulation and run time
 
 **Run time of the whole macro.** A transient with ``tstep`` of 10 ps took 60 CPU seconds for 120 ns of the macro, because ngspice caps the time step at ``tstep``. With a 1 ns cap, KLU, and ``xtrtol`` set so that the bridges no longer force ``trtol`` down to 1, the same run takes 15 s, and the settled outputs move by less than 1 uV. Device bypass cut another half but moved settled outputs by up to 0.75 mV, so it is not used.
 
+**A trim with no sign of life for 11 minutes.** A calibration run printed nothing until it ended. The control block now runs the 25 sizing windows one at a time and echoes each, and each step of the comparator search, and the co-simulated wrapper displays each unit as its trim starts and the start of the shift-out. ``make`` follows these lines in the run logs. The windows stop where the single run stopped before, and the trim at tt gave the same entry errors as before (0.368% and 0.308%).
+
 Error model
 -----------
 
 **A loop coefficient off by 0.0075.** The first modulator wrote the NTF's middle coefficient as the shift-and-add sum 4 + 2 - 1/4 - 1/64 - 1/256 + 1/512, which is 5.7324 against the 5.7399 of Nonlinearity Correction for Multibit Delta-Sigma DACs (Section III). Two of the four zeros then left the unit circle, and the ideal loop gave 76.8 dB at -6 dBFS. The model uses the paper's coefficients, which put all four zeros in the band and give 89.8 dB, and the function bench's stream was made again with them. The function bench still met its rows at tt (0.00021 LSB, 1.65 mW, `signoff sim`, extracted array).
 
 **A vector of a finished analysis.** The first sense-path deck used a vector of its operating point in ``alter`` after a ``dc`` run, which belongs to an older plot, so ngspice stopped. The supply value is kept in a control variable instead.
+
+**Metastable latch in the core transient.** The operating point of the ``model`` bench's core transient left the idle StrongARM latch metastable, with ``q`` and ``qb`` both at 0.90 V. The deck now sets the latch with a ``.nodeset``, as the decision-noise deck does, and on the schematic it gave the same switching term as the first run without it.
+
+**Record end refused.** The first extracted run of the core transient failed in the period averages, because the last clock edge was computed as 132 ns plus a rounding error, beyond the last written time point. An edge may now miss the record's end by one part in 10^9 of its length.
+
+**Shortening the transient.** The first sequence had two warm-up cycles, 4 + 8 + 4 pattern cycles and its first edge at 10 ns, and took 67.7 CPU-seconds at tt on the extracted array. One warm-up cycle, 4 + 4 + 4 cycles and a first edge at 2 ns took 58.1 s and gave the same term (0.001843 LSB on the first drawn array). About 25 s of that is loading the netlist, so cutting more cycles saves little.
+
+**Step limit and repeated cycles.** On mismatch samples, cycles of the core transient that should repeat exactly differ by up to 0.00056 LSB in their period averages with a 1 ns step limit. At tt sample 1 a 0.1 ns limit brought them within 0.4 uV on the first drawn array and moved the term from 0.001654 to 0.001595 LSB. On the finished array a 0.25 ns limit moved it from 0.000046 to 0.000032 LSB (sample 1) and from 0.000225 to 0.000222 LSB (sample 2), while the repeats still differed by 0.00027 and 0.00023 LSB, so the step limit does not explain the spread between samples. The model prints the repeat spread beside the term.
 
 Sequencer flow
 --------------

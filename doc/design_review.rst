@@ -92,3 +92,38 @@ The Virel architecture was reviewed against the Virel specification before desig
      - serious
      - The step limit went from 1 to 5 ns and the walk moved into the table shift-out. A leaner driver was tried and dropped (see the design notes).
      - The README gives the measured CPU times: 9.2 to 10.3 CPU-minutes a calibration run by hand, and 134.6 for the whole CI with the model, the INL bench and the flow added. The calibration run at ss_cold and the whole CI are over budget and stand in ``signoff/pending``.
+   * - R17
+     - The drawn array had a dynamic error proportional to the number of units that switch, 0.0019 LSB a switching unit in the function stream at tt on the extracted array, because each cell's ``com`` ran beside the next cell's ``gn`` line (0.58 fF). Under DWA the count is an even function of the signal, so the loop gives about 56 dB at -6 dBFS, and no row saw it.
+     - serious
+     - The gate lines of each switch cell run between grounded shields, so no gate line of another unit reaches a cell's ``com`` or ``mid``. The driver's slave latch is written from two inverters that drive nothing else, which removed a 3.6 ps skew between the two directions of a switch, the residue of 0.00018 LSB on the schematic.
+     - The project's rows ``gate_coupling`` (array configuration), ``transition_error`` (the ``model`` bench's pattern transient at every corner and sample) and ``stream_transition`` (the ``function`` bench's stream at its four corners). The ``model`` bench adds the measured term to every output sample, and ``sndr`` is taken with it.
+   * - R18
+     - With ``vddd`` 20 mV above ``vdda`` at hot_low_supply_ff, the switches kept 6.6 mV of margin at full scale on nominal devices, against the 50 mV booked for their threshold mismatch.
+     - serious
+     - The switch gates are pulled up from ``vdda`` through a gate level in each driver that falls with the switch threshold (three LVT diodes on a res_high_po), Rs is 10% shorter and the ``vbc`` diode follows M2. It is a fixed network, so it has no stability or start-up case.
+     - The project's row ``headroom_crossing``: the ``headroom`` bench at hot_low_supply_ff with ``vddd_offset`` 0.02 on three mismatch samples, at least 50 mV. The locked ``headroom`` row at ss_cold keeps the cost in view.
+   * - R19
+     - Each unit's Rs path ran through wire whose resistance depended on the position, 40 to 78 Ohm, a monotonic profile of about 0.2% of unit current that the trim cannot remove, and the capacitance-only extraction could not see it.
+     - moderate
+     - The crossing tracks below the array are ordered and sized so that every unit's Rs path carries the same wire resistance at the kit's sheet resistances.
+     - The array configuration extracts with resistance (``parasitics = "rc"``), and the project's row ``unit_profile`` holds the largest systematic deviation of a unit from the mean at 0.05% on a DC sweep without mismatch.
+   * - R20
+     - A pattern compared against a static code measures the halves' mismatch as well as the switching term, about 0.00022 LSB sigma, and a one-sided limit passes a negative term.
+     - serious
+     - Two patterns of the same static content (the halves swapped every cycle and every fourth cycle) and a two-sided bound.
+     - ``transition_error`` from -0.0002 to 0.0002 LSB. The tests of the measurement include a mismatch that the two-pattern method rejects and a static comparison would not.
+   * - R21
+     - A neighbour's kick lands on the output that the neighbour steers, so its sign follows the edge and the neighbour's state, an odd term that a tone near 0.35 of the band hides and a pattern in which every unit switches cannot see.
+     - serious
+     - The coupling is removed at its cause, the stream is fitted as a row, and the model takes the worse of two tones. The model carries no separate neighbour term, because the coupling left (0.0058 fF) is a hundredth of the 0.58 fF that gave 0.0019 LSB.
+     - ``gate_coupling``, ``stream_transition``, and ``sndr`` as the worst of both arrays at bins 1433 and 409.
+   * - R22
+     - The pattern transient runs in all twelve ``model`` runs while CI was already over its CPU budget.
+     - serious
+     - The transient is one warm-up cycle and twelve pattern cycles with a 1 ns step limit, and the model bench prints its CPU time.
+     - The README gives the CPU time of the transient and of the whole CI, and ``ci_cpu_time`` stands in ``signoff/pending`` while it is over budget.
+   * - R23
+     - A printed fit of the function stream gates nothing.
+     - moderate
+     - The fitted term is a row of the project's own.
+     - ``stream_transition`` at tt, ss_cold, ff_hot and hot_low_supply_ff.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import inl, measure, model, post
+from . import dynamic, inl, measure, model, post
 
 RUNS = Path("build/signoff/virel/spec")
 
@@ -71,7 +71,10 @@ def spectrum(runs, out):
     noise = max(inputs["noise_code16"], inputs["noise_code32"]) / inputs["lsb"]
     white, _, rng = model.noise_records(noise, inputs["seed"])
     currents = model.stressed_array(inputs["currents"], inputs["reference"], thresholds)
-    outputs, _ = model.array_outputs(currents, inputs["reference"], thresholds, inputs["decision_noise"], white, rng)
+    halves, patterns = dynamic.transition_sequence()
+    transition_q = dynamic.pattern_q(inputs["transition_averages"], halves, patterns, inputs["lsb"])
+    outputs, _ = model.array_outputs(currents, inputs["reference"], thresholds, inputs["decision_noise"], white, rng,
+                                     transition_q)
 
     # Scale each spectrum so that the signal bin reads its level in dBFS
     window = np.hanning(model.RECORD)
@@ -87,7 +90,7 @@ def spectrum(runs, out):
     axes.set_ylim(-160, 0)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBFS, Hann window)")
-    axes.set_title(f"Model, stressed array at -6 dBFS, tt, {folder.name}")
+    axes.set_title(f"Model, stressed array, -6 dBFS, q {transition_q:.1e} LSB, tt, {folder.name}")
     axes.legend(loc="upper left", fontsize=8)
     _save(plt, figure, out)
 

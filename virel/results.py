@@ -16,7 +16,9 @@ SOURCES = {
     "flow": "stock OpenROAD flow",
     "driver": "schematic (drivers alone)",
     "comparator": "schematic (sense path alone)",
-    "array_cap": "extracted array alone",
+    "array_cap": "extracted array alone, with wire resistance",
+    "gate_coupling": "extracted array netlist",
+    "unit_profile": "extracted array alone, with wire resistance",
 }
 DEFAULT_SOURCE = "extracted array, other blocks schematic"
 

@@ -375,7 +375,10 @@ CLOADN outn 0 0.3p
 * start the idle latch decided, because the operating point leaves it metastable
 .nodeset v(xcore.xlatch.q)=0 v(xcore.xlatch.qb)={{vdd}}
 
-.option klu
+* Tighten reltol to 1e-4. At the default 1e-3 cycles that must repeat differed by up to
+* 0.009 LSB on mismatch samples, and the term moved by 0.0001 LSB, while 1e-4 and 1e-5
+* agreed within 0.000001 LSB.
+.option klu reltol=1e-4
 .control
 set xtrtol=7
 save v(outp) v(outn) v(vddd) {gates}

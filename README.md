@@ -99,7 +99,7 @@ Two commands set up and check a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages that it needs, builds the sequencer for co-simulation, runs the function and calibration benches at tt and prints their figures |
+| `make` | installs the Python packages that it needs, builds the sequencer for co-simulation, runs the function and calibration benches at tt and prints their rows with their figures; the calibration run reports each sizing window, each search step and each trimmed unit while it runs (about 11 minutes) |
 | `make test` | installs the same packages, runs the unit tests of the measurements, the stimulus and the array placement, draws the array, then `signoff run` on `signoff/virel_array.toml` and on `signoff/virel.toml`, every row at every corner (this is what `.ci/run` calls) |
 
 Other targets are `make layout` (draws the unit array into `build/layout/`), `make layout-picture` (redraws `doc/unit_array_layout.png`), `make flow` (the sequencer through the stock OpenROAD flow in `build/flow/`), `make plots` (installs matplotlib and redraws the datasheet's plots from the last `make signoff`), `make datasheet` (the plots and the datasheet's results table `doc/results.rst`), `make calibration-seeds` (calibration at tt on four more seeds), `make sizing` (device tables), `make stimulus` (regenerates the committed code stream in `tests/cases/`), `make crossings` (the block benches at crossings of the specification's ranges, outside CI) and `make calibration-nine` (one trim with nine votes a bit at tt, on both samples of the trim rows). Its only run so far met both trim rows on the schematic (entry error 0.460% and 0.392%, every code used) and took about 28 minutes a sample.
