@@ -71,7 +71,7 @@ Ports
      - Function
    * - vdda, vddd
      - supply
-     - 1.71 to 1.89 V, one rail on two pins (analog, and drivers and logic), within 20 mV of each other
+     - 1.71 to 1.89 V, one rail on two pins within 20 mV of each other: ``vdda`` feeds the output loads, the bias and the switch-gate levels of the drivers, ``vddd`` the drivers' latches and the logic
    * - vss
      - ground
      - ground and substrate
