@@ -132,14 +132,50 @@ Operating conditions
 Results
 -------
 
-The table below gives the worst figure of every row at each corner, from one whole sign-off run (``signoff run`` on ``signoff/virel_array.toml`` and ``signoff/virel.toml``). A row with samples gives the worst sample. The corner ``hot_low_supply_ff`` is ff devices at 1.71 V and 85 C with high resistors. Wherever a transistor bench contains the unit array, it simulates its extracted layout (Magic, capacitance only), and the other blocks are schematics. The model's figures are computed from block runs of the same corner and sample. Rows that are still open are listed in the README.
+The table below gives the worst figure of every row at each corner, from one whole sign-off run (``signoff run`` on ``signoff/virel_array.toml`` and ``signoff/virel.toml``). A row with samples gives the worst sample. The corner ``hot_low_supply_ff`` is ff devices at 1.71 V and 85 C with high resistors. Wherever a transistor bench contains the unit array, it simulates its extracted layout (Magic, capacitance only), and the other blocks are schematics. The rows of the array alone use its extraction with wire resistance. The model's figures are computed from block runs of the same corner and sample. Rows that are still open are listed in the README.
 
 .. include:: results.rst
 
 Power
 -----
 
-At tt with a -6 dBFS stream at 100 MS/s, the analog core draws 1.65 mW (``function`` bench, extracted array), and the sequencer draws 2.7 uW with both of its clocks gated (the stock flow's power report at tt), so the macro draws 1.65 mW against the 3.5 mW limit. The comparator and the trim DAC are off outside a trim. During a trim the sequencer draws 1.99 mW at the tool's default activity.
+At tt with a -6 dBFS stream at 100 MS/s, the analog core draws 2.00 mW (``function`` bench, extracted array, CI run of commit 3a70025), and the sequencer draws 2.7 uW with both of its clocks gated (the stock flow's power report at tt), so the macro draws 2.00 mW against the 3.5 mW limit. About 0.35 mW of it is the switch-gate levels of the 33 drivers, whose diode loads draw more current where the thresholds are low. The same stream draws 1.55 mW at ss_cold, 2.68 mW at hot_low_supply_ff and 4.52 mW at ff_hot, where the limit does not apply. The comparator and the trim DAC are off outside a trim. During a trim the sequencer draws 1.99 mW at the tool's default activity.
+
+Dynamic error
+-------------
+
+The output delivers to the band the average of each clock period, so each unit that changes state can add an error area to its period. The part of that area that keeps its sign whichever way the unit switches is ``q`` for each unit that changes state. Under data-weighted averaging the count of such units is an even function of the signal, so ``q`` folds into the band as a second harmonic. The ``model`` bench measures ``q`` on a transient of the whole core and adds it to every output sample of its loop, and the ``function`` bench fits it from its own stream. The figures come from the CI run of commit 3a70025, on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - hot_low_supply_ff
+   * - ``q``, pattern transient, four mismatch samples (LSB)
+     - 0.000044 to 0.000220
+     - 0.000121 to 0.000245
+     - 0.000002 to 0.000196
+     -
+   * - ``q``, fitted to the function stream, nominal devices (LSB)
+     - -0.000027
+     - -0.000033
+     - -0.000169
+     - -0.000198
+   * - Model SNDR with ``q``, worst of both arrays and both tones (dB)
+     - 73.2
+     - 72.7
+     - 73.5
+     -
+   * - Model SNDR without ``q``, own array, tone near 0.35 of the band (dB)
+     - 79.2 to 79.5
+     - 80.0 to 80.6
+     - 78.0 to 78.4
+     -
+
+On nominal devices ``q`` is near zero at tt. Device mismatch brings a positive ``q`` on most samples, and the two worst samples exceed the 0.0002 LSB that the Virel architecture (Dynamic error) budgets, which costs them about 6 dB of SNDR against the same array without the term.
 
 Plots
 -----

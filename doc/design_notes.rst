@@ -33,6 +33,8 @@ Switch driver
 
 **A switching delay that depended on the direction.** The ``model`` bench's pattern transient gave 0.000181 LSB a switching unit on the schematic at tt, with every coupling of the layout absent. The driver bench showed why: the gate crossing came 0.3026 and 0.3035 ns after the clock for one direction of the data and 0.2999 and 0.2992 ns for the other, about 3.6 ps apart. A unit that moves one way late and the other way early leaves an error of half that skew in every period in which it switches, with the same sign for both directions, and 3.6 ps over 10 ns is 0.00018 LSB. The slave's first side was written from ``master_n``, which also drives the master's keeper and the inverter that makes ``master_buf``, while the second side was written from ``master_buf``, which drives nothing else. The first side is now written from an inverter of its own (XM26, XM27) that drives only its pass gate. The crossings are now 0.5 ps apart and the term is 0.000019 LSB on the schematic at tt (``signoff sim`` of the ``model`` and ``driver`` benches).
 
+**A switching term that grows with mismatch.** With the coupling gone and the driver symmetric, nominal devices give -0.000006 LSB a switching unit at tt on the extracted array, but the four mismatch samples of each corner give up to 0.000220 (tt), 0.000245 (ss_cold) and 0.000196 LSB (ff_hot), positive on all twelve runs, from 0.0000015 LSB up (CI run of commit 3a70025). At tt sample 2, reltol 1e-5 gave 0.000220 LSB with repeats within 0.000024 LSB, so the figure is not numerical. The slave's pass gates and hold pair at twice the width gave 0.000227 LSB there, and the gp and gn pull-downs at twice the width as well gave 0.000230, so the mismatch of the slave latch is not the cause. The mechanism is still open, and ``transition_error`` stands in ``signoff/pending``.
+
 **Switch margin at the hot, low-supply crossing with vddd high.** At hot_low_supply_ff with ``vddd`` 20 mV above ``vdda``, the output switches kept 6.6 mV of saturation margin at full scale on nominal devices and -1.6 to 6.5 mV on three mismatch samples (extracted array), against the 50 mV booked for switch threshold mismatch. With the gates at a fixed rail the margin is about V_th,sw - I_FS·R_L plus the height of that rail above ``vdda``. Every switch that was tried loses 190 to 210 mV of it between ss_cold and the crossing, because the switch threshold falls by about 150 mV with ff devices and heat while R_L grows. The switch therefore holds 200 mV at ss_cold that M1 and M2 cannot use. Three changes recover the margin:
 
 - The drivers pull the switch gates and ``gc`` up from ``vdda``, the rail of the loads, which takes the 20 mV port allowance out of the margin (23.1 mV nominal, 14.5 to 22.6 mV on the samples).
@@ -176,7 +178,7 @@ Co-simulation and run time
 
 **Run time of the whole macro.** A transient with ``tstep`` of 10 ps took 60 CPU seconds for 120 ns of the macro, because ngspice caps the time step at ``tstep``. With a 1 ns cap, KLU, and ``xtrtol`` set so that the bridges no longer force ``trtol`` down to 1, the same run takes 15 s, and the settled outputs move by less than 1 uV. Device bypass cut another half but moved settled outputs by up to 0.75 mV, so it is not used.
 
-**A trim with no sign of life for 11 minutes.** A calibration run printed nothing until it ended. The control block now runs the 25 sizing windows one at a time and echoes each, and each step of the comparator search, and the co-simulated wrapper displays each unit as its trim starts and the start of the shift-out. ``make`` follows these lines in the run logs. The windows stop where the single run stopped before, and the trim at tt gave the same entry errors as before (0.368% and 0.308%).
+**A trim with no sign of life for 11 minutes.** A calibration run printed nothing until it ended. The control block now runs the 25 sizing windows one at a time and echoes each, and each step of the comparator search, and the co-simulated wrapper displays each unit as its trim starts and the start of the shift-out. ``make`` follows these lines in the run logs. The windows stop where the single run stopped before, and the trim at tt gave a worst entry error of 0.368%, as in the CI run before the change (``signoff sim``, extracted array, before the gate levels were added).
 
 Error model
 -----------
@@ -191,7 +193,7 @@ Error model
 
 **Shortening the transient.** The first sequence had two warm-up cycles, 4 + 8 + 4 pattern cycles and its first edge at 10 ns, and took 67.7 CPU-seconds at tt on the extracted array. One warm-up cycle, 4 + 4 + 4 cycles and a first edge at 2 ns took 58.1 s and gave the same term (0.001843 LSB on the first drawn array). About 25 s of that is loading the netlist, so cutting more cycles saves little.
 
-**Step limit and repeated cycles.** On mismatch samples, cycles of the core transient that should repeat exactly differ by up to 0.00056 LSB in their period averages with a 1 ns step limit. At tt sample 1 a 0.1 ns limit brought them within 0.4 uV on the first drawn array and moved the term from 0.001654 to 0.001595 LSB. On the finished array a 0.25 ns limit moved it from 0.000046 to 0.000032 LSB (sample 1) and from 0.000225 to 0.000222 LSB (sample 2), while the repeats still differed by 0.00027 and 0.00023 LSB, so the step limit does not explain the spread between samples. The model prints the repeat spread beside the term.
+**Step limit, reltol and repeated cycles.** On mismatch samples, cycles of the core transient that should repeat exactly differed by up to 0.00056 LSB in their period averages on the first drawn array, and by 0.0093 LSB at ss_cold sample 3 on the finished one. A finer step limit did not cure it (0.25 ns moved the term from 0.000046 to 0.000032 LSB at tt sample 1, and the repeats still differed by 0.00027 LSB). The cause was the default reltol of 1e-3, which lets each node of 1.5 V carry 1.5 mV of error against a budget of 8 uV. With reltol 1e-4 the repeats agree within 0.00011 LSB and the term at ss_cold sample 3 fell from 0.000259 to 0.000157 LSB, and 1e-5 gave 0.000156 LSB, so the transient runs at 1e-4 and takes about a third longer. The model prints the repeat spread beside the term.
 
 Sequencer flow
 --------------
