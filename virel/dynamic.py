@@ -73,6 +73,18 @@ def half_selects(halves):
     return np.where(halves[:, None] == 0, lower, ~lower).astype(int)
 
 
+def _pattern_inputs(averages, halves, patterns):
+    """The period averages, halves and patterns as arrays of one length, with finite averages."""
+    averages = np.asarray(averages, dtype=float)
+    halves = np.asarray(halves)
+    patterns = np.asarray(patterns)
+    if averages.ndim != 1 or averages.shape != halves.shape or averages.shape != patterns.shape:
+        raise MeasureError(f"need one half and one pattern for each of the {averages.size} period averages")
+    if not np.all(np.isfinite(averages)):
+        raise MeasureError("a period average is not finite")
+    return averages, halves, patterns
+
+
 def pattern_q(averages, halves, patterns, lsb):
     """Switching error per unit in LSB, from the period averages of two patterns of the same static content.
 
@@ -81,13 +93,7 @@ def pattern_q(averages, halves, patterns, lsb):
     and the two must differ in how often the halves swap. q is the difference of the mean period averages
     over the difference of the mean number of units that switch a cycle (24 when the halves swap every
     cycle against every fourth cycle)."""
-    averages = np.asarray(averages, dtype=float)
-    halves = np.asarray(halves)
-    patterns = np.asarray(patterns)
-    if averages.ndim != 1 or averages.shape != halves.shape or averages.shape != patterns.shape:
-        raise MeasureError(f"need one half and one pattern for each of the {averages.size} period averages")
-    if not np.all(np.isfinite(averages)):
-        raise MeasureError("a period average is not finite")
+    averages, halves, patterns = _pattern_inputs(averages, halves, patterns)
     if not np.isfinite(lsb) or lsb <= 0:
         raise MeasureError(f"the LSB is {lsb!r}, not a positive voltage")
     if not set(np.unique(patterns)) <= {0, FAST, SLOW}:
@@ -178,13 +184,7 @@ def transition_sequence():
 def repeat_spread(averages, halves, patterns):
     """Largest range of the period averages over counted cycles that should repeat exactly: those with
     the same half on and the same half before."""
-    averages = np.asarray(averages, dtype=float)
-    halves = np.asarray(halves)
-    patterns = np.asarray(patterns)
-    if averages.ndim != 1 or averages.shape != halves.shape or averages.shape != patterns.shape:
-        raise MeasureError(f"need one half and one pattern for each of the {averages.size} period averages")
-    if not np.all(np.isfinite(averages)):
-        raise MeasureError("a period average is not finite")
+    averages, halves, patterns = _pattern_inputs(averages, halves, patterns)
     counted = np.flatnonzero(patterns[1:] != 0) + 1
     spread = 0.0
     for half in (0, 1):
