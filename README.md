@@ -103,7 +103,7 @@ Extraction gives 24.0 fF of wiring on `outp`, 24.4 fF on `outn`, 22.8 fF on `cal
 
 ### CPU time
 
-The whole of `.ci/run` took 186.8 CPU-minutes (11,206 s of user and system time) and 36.5 minutes of wall time on this 8-core machine in the run of commit 3a70025, with nothing else running. The run of commit 8f68c34 took 175.4 CPU-minutes (10,522 s) and 35.2 minutes. The two runs before the dynamic error was measured took 134.6 and 143.9 CPU-minutes. Both figures are over the 120 CPU-minutes of the Virel architecture (Budgets, CI time), so the item stands in `signoff/pending`. On a machine of two cores the same work would take at least 93 minutes of wall time.
+The whole of `.ci/run` took 186.8 CPU-minutes (11,206 s of user and system time) and 36.5 minutes of wall time on this 8-core machine in the run of commit 3a70025, with nothing else running. The run of commit 8f68c34 took 175.4 CPU-minutes (10,522 s) and 35.2 minutes. The two runs before the dynamic error was measured took 134.6 and 143.9 CPU-minutes. Both figures are over the 120 CPU-minutes of the Virel architecture (Budgets, CI time), so the item stands in `signoff/pending`. On a machine of two cores the same work would take at least 88 to 93 minutes of wall time.
 
 The calibration bench takes most of it. Its six runs took 14.4 to 15.2 CPU-minutes each of transient analysis (about 89 in all), against 9.2 to 10.3 by hand before the drivers gained their gate levels. A run simulates 7.6 us of the macro in about 26,800 time points. The model bench's pattern transient took 89 to 118 CPU-seconds in each of its 12 runs, about 25 s of which is loading the netlist. The array configuration took 12.5 minutes of wall time for its rows, most of it the `unit_profile` sweep on the resistive extraction (about 12 CPU-minutes at tt) and `array_cap` at three corners (3 to 4 CPU-minutes each). The `minutes` of the calibration bench stays at 40.
 
