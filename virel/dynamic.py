@@ -181,6 +181,11 @@ def transition_sequence():
     return np.array(halves), np.array(patterns)
 
 
+def transition_q(averages, lsb):
+    """Switching error per unit in LSB from the period averages of the core transient's sequence."""
+    halves, patterns = transition_sequence()
+    return pattern_q(averages, halves, patterns, lsb)
+
 def repeat_spread(averages, halves, patterns):
     """Largest range of the period averages over counted cycles that should repeat exactly: those with
     the same half on and the same half before."""

@@ -258,7 +258,7 @@ def figures(inputs, seed):
             raise MeasureError(f"{name} is {value!r}, which no run of the blocks gives")
 
     halves, patterns = dynamic.transition_sequence()
-    transition_q = dynamic.pattern_q(inputs["transition_averages"], halves, patterns, lsb)
+    transition_q = dynamic.transition_q(inputs["transition_averages"], lsb)
     transition_repeat = dynamic.repeat_spread(inputs["transition_averages"], halves, patterns) / lsb
     print(f"switching term {transition_q:.3g} LSB a unit", flush=True)
 

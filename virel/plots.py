@@ -71,8 +71,7 @@ def spectrum(runs, out):
     noise = max(inputs["noise_code16"], inputs["noise_code32"]) / inputs["lsb"]
     white, _, rng = model.noise_records(noise, inputs["seed"])
     currents = model.stressed_array(inputs["currents"], inputs["reference"], thresholds)
-    halves, patterns = dynamic.transition_sequence()
-    transition_q = dynamic.pattern_q(inputs["transition_averages"], halves, patterns, inputs["lsb"])
+    transition_q = dynamic.transition_q(inputs["transition_averages"], inputs["lsb"])
     outputs, _ = model.array_outputs(currents, inputs["reference"], thresholds, inputs["decision_noise"], white, rng,
                                      transition_q)
 
