@@ -7,7 +7,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
 .PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine calibration-seeds \
-	crossings clean layout layout-picture plots datasheet flow
+	crossings dynamic-seeds clean layout layout-picture plots datasheet flow
 
 # The rows of each bench and their figures; the calibration run also reports
 # each sizing window and each trimmed unit as it goes
@@ -100,6 +100,20 @@ calibration-seeds: rtl layout
 	    --out build/signoff/calibration_seed$$seed; \
 	done 2>&1 | tee build/calibration-seeds.log
 	@test "$$(grep -c '^row trim_.*, met on' build/calibration-seeds.log)" -eq $$((2 * $(words $(SEEDS))))
+
+# The model bench on sixteen mismatch draws at tt and ss_cold, with a seed that CI does not
+# use, outside CI. The log is kept in build/dynamic-seeds.log, and the target fails unless
+# every draw gives both the switching term and the SNDR.
+DYNAMIC_SEED ?= 7
+DYNAMIC_DRAWS := 16
+dynamic-seeds: rtl layout
+	@for corner in tt ss_cold; do \
+	  echo "== model at $$corner, $(DYNAMIC_DRAWS) draws of seed $(DYNAMIC_SEED)"; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples $(DYNAMIC_DRAWS) --seed $(DYNAMIC_SEED) \
+	    -j $(SIGNOFF_JOBS) --out build/signoff/dynamic_seeds_$$corner; \
+	done 2>&1 | tee build/dynamic-seeds.log
+	$(PYTHON) -m virel.seeds --samples $(DYNAMIC_DRAWS) build/signoff/dynamic_seeds_tt/spec/values.csv \
+	  build/signoff/dynamic_seeds_ss_cold/spec/values.csv | tee -a build/dynamic-seeds.log
 
 clean:
 	rm -rf build
