@@ -79,9 +79,15 @@ sizing:
 unit-test: deps
 	$(PYTHON) -m pytest -q tests
 
+# Run both configurations at once. The array's report is printed after the macro's, and
+# the target fails if either run fails.
+ARRAY_JOBS ?= 2
 signoff: rtl layout
-	signoff run $(ARRAY_CONFIG) -j $(SIGNOFF_JOBS)
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
+	@signoff run $(ARRAY_CONFIG) -j $(ARRAY_JOBS) > build/signoff-array.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); macro=$$?; \
+	wait $$array; array_status=$$?; \
+	echo "== signoff run $(ARRAY_CONFIG)"; cat build/signoff-array.log; \
+	test $$macro -eq 0 && test $$array_status -eq 0
 
 test: unit-test signoff
 

@@ -120,32 +120,49 @@ def test_bad_profile_fails(currents):
         array_checks.unit_profile_pct(currents)
 
 
-def write_log(folder, points, currents):
-    lines = [f"sweep_points = {points}"] + [f"unit_a_{index} = {value}" for index, value in enumerate(currents)]
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
+# Segments read for the profile
+
+def probes(text):
+    found = array_checks.segment_probes(text, units=2)
+    print(f"segments {found}")
+    return found
 
 
-def test_profile_reads_the_run(tmp_path, capsys):
-    currents = [20e-6] * 32
-    currents[9] = 20.04e-6
-    write_log(tmp_path, 32, currents)
-    array_checks.profile_main(tmp_path)
-    printed = capsys.readouterr().out
-    assert "unit_profile_pct = 0.19" in printed
+def test_first_segment_of_each_unit_is_found():
+    found = probes((CASES / "profile_units.spice").read_text())
+    assert found == [("xu0_src", "net_4_1_10_2"), ("xu1_src__a_300_400t0", "net_9_1_10_2")]
 
 
-def test_short_sweep_fails(tmp_path):
-    write_log(tmp_path, 31, [20e-6] * 32)
-    with pytest.raises(MeasureError, match="points"):
-        array_checks.profile_main(tmp_path)
+def test_unit_without_a_segment_fails():
+    text = (CASES / "profile_units.spice").read_text().replace("X4 net_9_1_10_2 xu1_src__a_300_400t0", "X4 net_9_1_10_2 net_9_0")
+    with pytest.raises(MeasureError, match="unit 1 0"):
+        probes(text)
 
 
-def test_missing_run_fails(tmp_path):
+def test_unit_with_two_segments_fails():
+    text = (CASES / "profile_units.spice").read_text().replace("X1 net_4_1_10_2 net_4_2_10_2", "X1 xu0_src net_4_2_10_2")
+    with pytest.raises(MeasureError, match="unit 0 2"):
+        probes(text)
+
+
+def test_transistors_on_src_are_not_segments():
+    text = (CASES / "profile_units.spice").read_text().replace("X3 xu0_mid vbn xu0_src", "X3 xu0_src vbn xu0_mid")
+    assert probes(text)[0] == ("xu0_src", "net_4_1_10_2")
+
+
+def test_netlist_without_the_array_fails():
+    text = (CASES / "profile_units.spice").read_text().replace("unit_array", "other_cell")
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        probes(text)
+
+
+def test_profile_deck_reads_every_probe():
+    deck = array_checks.profile_deck([("xu0_src", "net_a"), ("xu1_src__p", "net_b")])
+    assert "let drop = v(xarr.xu1_src__p) - v(xarr.net_b)" in deck
+    assert 'echo "unit_drop_1 = $&drop"' in deck
+    assert deck.count("\nop\n") == 1
+
+
+def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        array_checks.profile_main(tmp_path)
-
-
-def test_missing_unit_fails(tmp_path):
-    write_log(tmp_path, 32, [20e-6] * 31)
-    with pytest.raises(MeasureError, match="unit_a_31"):
-        array_checks.profile_main(tmp_path)
+        array_checks.profile_main(tmp_path / "unit_array.spice")

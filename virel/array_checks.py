@@ -6,13 +6,16 @@ import re
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, read_figures
+from . import spice
+from .measure import MeasureError
 
 UNITS = 32
-SWEEP_POINTS = UNITS
 SUFFIXES = [str(index) for index in range(UNITS)] + ["r"]
 GATE = re.compile(r"g[pnc](\d+|r)")
 NODE = re.compile(r"xu(\d+|r)_(com|mid)")
+SOURCE = re.compile(r"xu(\d+)_src")
+# Blocks that the profile's operating point hangs on the array, as schematics
+NEIGHBOURS = ("bias_mirror", "output_load", "trim_dac", "preamp")
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)[a-zA-Z]*")
 
@@ -102,19 +105,67 @@ def coupling_main(netlist):
     print(f"gate_coupling_ff = {value * 1e15:.5g}")
 
 
-def profile_main(folder):
-    path = Path(folder or ".") / "run.log"
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    text = path.read_text(errors="replace")
-    (points,) = read_figures(text, ["sweep_points"])
-    if points != SWEEP_POINTS:
-        raise MeasureError(f"the select sweep has {points:g} points, not {SWEEP_POINTS}")
-    currents = read_figures(text, [f"unit_a_{index}" for index in range(UNITS)])
-    mean = sum(currents) / UNITS
-    for index, value in enumerate(currents):
-        print(f"unit {index}: {100 * (value / mean - 1):+.4f} %")
-    print(f"unit_profile_pct = {unit_profile_pct(currents):.5g}")
+def array_lines(text, name="unit_array"):
+    """Logical lines inside the named subcircuit of a netlist."""
+    lines, inside, found = [], False, False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = found = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            lines.append(line)
+    if not found:
+        raise MeasureError(f"the netlist has no subcircuit {name}")
+    return lines
+
+
+def segment_probes(text, units=UNITS):
+    """The two nodes of the Rs segment that ends on each unit's src, src side first, in unit order.
+
+    Every unit's first segment is the same device, so the drops across them compare the unit
+    currents. Exactly one resistor of the array must end on each unit's src."""
+    found = {unit: [] for unit in range(units)}
+    for line in array_lines(text):
+        words = line.split()
+        if words[0][0] not in "Xx" or len(words) < 4 or not any("__res_" in word.lower() for word in words[3:]):
+            continue
+        for end, other in ((words[1], words[2]), (words[2], words[1])):
+            match = SOURCE.fullmatch(net_of(end))
+            if match and int(match[1]) in found:
+                found[int(match[1])].append((end, other))
+    wrong = [unit for unit, segments in found.items() if len(segments) != 1]
+    if wrong:
+        counts = ", ".join(f"unit {unit} {len(found[unit])}" for unit in wrong[:5])
+        raise MeasureError(f"expected one Rs segment on each unit's src, found {counts}")
+    return [found[unit][0] for unit in range(units)]
+
+
+def profile_deck(probes):
+    """Operating point of the array with every unit on outn, echoing the drop across each probed segment."""
+    includes = [f".include {(Path('spice') / f'{block}.sp').resolve()}" for block in NEIGHBOURS]
+    lines = includes + [spice.array_fragment(lambda index: "0"), ".option klu rshunt=1e12", ".control", "op"]
+    for unit, (source, join) in enumerate(probes):
+        lines += [f"let drop = v(xarr.{source}) - v(xarr.{join})", f'echo "unit_drop_{unit} = $&drop"']
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def profile_main(netlist):
+    if not netlist or not Path(netlist).is_file():
+        raise MeasureError(f"extracted netlist {netlist!r} is missing")
+    print(f"reading {netlist}", flush=True)
+    probes = segment_probes(Path(netlist).read_text(errors="replace"))
+    names = [f"unit_drop_{unit}" for unit in range(UNITS)]
+    figures = spice.run("unit_profile", profile_deck(probes), names)
+    drops = [figures[name] for name in names]
+    mean = sum(drops) / UNITS
+    for unit, value in enumerate(drops):
+        print(f"unit {unit}: {100 * (value / mean - 1):+.4f} %")
+    print(f"operating point in {figures['cpu_s']:.1f} CPU-s")
+    print(f"unit_profile_pct = {unit_profile_pct(drops):.5g}")
 
 
 def main(argv=None):
@@ -125,7 +176,7 @@ def main(argv=None):
         if args.check == "coupling":
             coupling_main(os.environ.get("SIGNOFF_NETLIST"))
         else:
-            profile_main(os.environ.get("SIGNOFF_DIR"))
+            profile_main(os.environ.get("SIGNOFF_NETLIST"))
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
