@@ -182,7 +182,7 @@ Plots
 
 The plots are drawn by ``make plots`` from the tt runs of the sign-off run named above. They show the model's output spectrum for the stressed array with and without the nine-vote table, the untrimmed static INL of the transistors against the model for the sample and for the stressed case, the full-scale steps of the ``settling`` bench, the trim table against the unit errors measured in the same calibration run, and the layout of the unit array. The spectrum comes from the model, the layout picture from the GDS, and the other plots from transistor runs with the extracted array.
 
-.. image:: spectrum_tt.png
+.. image:: spectrum_worst.png
 
 .. image:: inl_tt.png
 

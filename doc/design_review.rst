@@ -127,3 +127,48 @@ The Virel architecture was reviewed against the Virel specification before desig
      - moderate
      - The fitted term is a row of the project's own.
      - ``stream_transition`` at tt, ss_cold, ff_hot and hot_low_supply_ff.
+   * - R24
+     - On sixteen mismatch draws at tt the switching term ran from -0.000246 to +0.000144 LSB (sigma 0.000127), and one draw missed the 0.0002 bound. Removing the mismatch of the 66 output switches alone took CI's tt sample 2 from 0.000221 to 0.000020 LSB: each unit turns onto its switch of higher threshold late and off it early, and the array's term is the mean of 32 random terms.
+     - serious
+     - XXR24FIX
+     - ``transition_error`` on every CI sample, and ``make dynamic-seeds``, which runs the ``model`` bench on sixteen draws of seed 7 at tt and at ss_cold and prints the range and sigma of the term with the 95% upper bound of the sigma and the worst ``sndr``. The README records it before and after the change.
+   * - R25
+     - CI took 35 to 36.5 minutes against the 30 it aims at. The array configuration ran before the macro's and spent about 12 minutes on a 32-point DC sweep of the resistive extraction for ``unit_profile``.
+     - serious
+     - ``make test`` runs both configurations at once, and ``unit_profile`` reads every unit's current at one operating point, across the first Rs segment of each unit, which is the same device in every unit (29 CPU-s at tt against about 12 CPU-minutes, 0.0168% against the sweep's 0.0167%). The row now runs at all three corners.
+     - The README's ledger of CI runs, with the wall and CPU time that ``.ci/run`` prints.
+   * - R26
+     - Each driver's gate level was a resistor into three LVT diodes, whose current grows as thresholds fall: the 33 networks drew 0.35 mW at tt and 3.05 mW at ff_hot, where the macro drew 4.52 mW.
+     - moderate
+     - XXR26FIX
+     - XXR26TEST
+   * - R27
+     - The datasheet's spectrum showed the best sample (tt sample 1, 79.1 dB) while the row's worst was 72.65 dB at ss_cold.
+     - moderate
+     - The spectrum plot draws the corner and sample that set the ``sndr`` row in the run and names them.
+     - ``make plots`` after the CI run.
+   * - R28
+     - The period averages of the function stream left 0.0018 LSB rms at tt and 0.0035 at the hot, low-supply crossing that code, linear ISI and the switch count did not explain, and the fit of the switching term on 64 samples had a standard error of 0.00005 to 0.00013 LSB.
+     - moderate
+     - XXR28FIX
+     - XXR28TEST
+   * - R29
+     - A staggered driver row would give the far row's ``gp`` and ``gn`` lines different loads, a term of about 0.00017 LSB for each 1% with the same sign on every far-row unit.
+     - serious
+     - The drivers are to be drawn as one tall cell at the pitch of the switch row, in one row with dummy lines at both ends, and ``gp`` and ``gn`` as mirror images.
+     - Not built yet. The drawn driver row and its own row (the difference between the two directions, per unit and as the mean) come with the layout of the output path.
+   * - R30
+     - Constant switching does not reduce the mismatch term, because a handover between two switches on one output moves no charge, and it folds noise from half the clock rate into the band.
+     - serious
+     - Not used. The switch area and the slope at the crossing are the levers.
+     - ``make dynamic-seeds``.
+   * - R31
+     - The CPU budget had no remedy for the calibration run (14.4 to 15.2 CPU-minutes against 10), and drawn blocks will add their extraction to every bench.
+     - serious
+     - XXR31FIX
+     - The README's CPU ledger, and ``calibration_cpu_time`` and ``ci_cpu_time`` in ``signoff/pending`` while they are over budget.
+   * - R32
+     - The sigma budget named no corner and no sampling error. Sixteen draws fix a sigma to about ±18%, and the slope at the crossing is least at ss_cold, where CI's worst ``sndr`` fell.
+     - serious
+     - The budget is a sigma of 0.000065 LSB at the worse of tt and ss_cold, accepted when the 95% upper bound of the estimate meets it.
+     - ``make dynamic-seeds`` at tt and ss_cold, whose summary prints the bound from the chi-square distribution (1.44 times the sigma for sixteen draws).

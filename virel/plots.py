@@ -1,6 +1,7 @@
 """Datasheet plots from a signoff run."""
 
 import argparse
+import csv
 import json
 from pathlib import Path
 
@@ -64,32 +65,63 @@ def trim_table(runs, out):
     _save(plt, figure, out)
 
 
+def worst_run(runs, bench, row):
+    """Where a row of the run took its worst value (a row with a lower bound), the value, and the run folder."""
+    table = runs / "values.csv"
+    if not table.is_file():
+        raise measure.MeasureError(f"{table} is missing")
+    with open(table, newline="") as handle:
+        values = [(record["where"], float(record["value"])) for record in csv.DictReader(handle)
+                  if record["row"] == row]
+    if not values:
+        raise measure.MeasureError(f"{table} has no values of {row}")
+    where, value = min(values, key=lambda item: item[1])
+    folder = runs / bench / where.replace(" ", "_")
+    if not folder.is_dir():
+        raise measure.MeasureError(f"no run folder {folder} for {row} at {where}")
+    return where, value, folder
+
+
 def spectrum(runs, out):
-    folder = _run(runs, "model")
+    where, value, folder = worst_run(runs, "model", "sndr")
     inputs = json.loads((folder / model.INPUTS_FILE).read_text())
     thresholds = np.asarray(inputs["thresholds"])
     noise = max(inputs["noise_code16"], inputs["noise_code32"]) / inputs["lsb"]
-    white, _, rng = model.noise_records(noise, inputs["seed"])
-    currents = model.stressed_array(inputs["currents"], inputs["reference"], thresholds)
+    white, own_rng, stressed_rng = model.noise_records(noise, inputs["seed"])
     transition_q = dynamic.transition_q(inputs["transition_averages"], inputs["lsb"])
-    outputs, _ = model.array_outputs(currents, inputs["reference"], thresholds, inputs["decision_noise"], white, rng,
-                                     transition_q)
+    arrays = {"own array": (inputs["currents"], own_rng),
+              "stressed array": (model.stressed_array(inputs["currents"], inputs["reference"], thresholds),
+                                 stressed_rng)}
+
+    # Find the array and tone that set the row
+    worst = None
+    for label, (currents, rng) in arrays.items():
+        outputs, _ = model.array_outputs(currents, inputs["reference"], thresholds, inputs["decision_noise"], white,
+                                         rng, transition_q)
+        for case, static, signal_bin in (("trimmed", "static", model.SIGNAL_BIN),
+                                         ("low_tone", "low_tone_static", model.LOW_SIGNAL_BIN)):
+            sndr = model.sndr_db(outputs[case], signal_bin)
+            if worst is None or sndr < worst[0]:
+                worst = (sndr, label, signal_bin, outputs[case], outputs[static])
+    sndr, label, signal_bin, dynamic_record, static_record = worst
+    if abs(sndr - value) > 0.01:
+        raise measure.MeasureError(f"the model gives {sndr:.2f} dB at {where}, not the row's {value:.2f} dB")
 
     # Scale each spectrum so that the signal bin reads its level in dBFS
     window = np.hanning(model.RECORD)
     frequency = np.fft.rfftfreq(model.RECORD, 1 / 100e6)
     plt, figure, axes = _figure()
-    for case, label in (("no_table", "no table"), ("trimmed", "nine-vote table")):
-        power = np.abs(np.fft.rfft((outputs[case] - outputs[case].mean()) * window)) ** 2
-        level = 10 * np.log10(power / power[model.SIGNAL_BIN]) + model.SIGNAL_DBFS
+    for record, name in ((dynamic_record, "with the switching term"), (static_record, "without the switching term")):
+        power = np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2
+        level = 10 * np.log10(power / power[signal_bin]) + model.SIGNAL_DBFS
         axes.semilogx(frequency[1:] / 1e6, level[1:], linewidth=0.6,
-                      label=f"{label}, SNDR {model.sndr_db(outputs[case]):.1f} dB")
+                      label=f"{name}, SNDR {model.sndr_db(record, signal_bin):.1f} dB")
     axes.axvline(100 / (2 * model.OSR), color="black", linewidth=0.8, linestyle="--")
     axes.set_xlim(0.01, 50)
     axes.set_ylim(-160, 0)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBFS, Hann window)")
-    axes.set_title(f"Model, stressed array, -6 dBFS, q {transition_q:.1e} LSB, tt, {folder.name}")
+    axes.set_title(f"Model, worst sndr at {where}, {label}, q {transition_q:.1e} LSB", fontsize=9)
     axes.legend(loc="upper left", fontsize=8)
     _save(plt, figure, out)
 
@@ -110,7 +142,7 @@ def inl_plot(runs, out):
     _save(plt, figure, out)
 
 
-PLOTS = {"spectrum_tt": spectrum, "inl_tt": inl_plot, "settling_tt": settling, "trim_table_tt": trim_table}
+PLOTS = {"spectrum_worst": spectrum, "inl_tt": inl_plot, "settling_tt": settling, "trim_table_tt": trim_table}
 
 
 def main():
