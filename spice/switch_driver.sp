@@ -1,6 +1,6 @@
 * Switch drivers
 
-.subckt unit_driver vdda vddd vss clk clk_n d uut gp gn gc
+.subckt unit_driver vdda vddd vss clk clk_n d uut gp gn gc level_bias level_cascode
 
 * master latch, open while clk is low
 * gate 0.6 against a keeper of L 1.5, so it still writes at ss, -40 C and 1.6 V
@@ -33,23 +33,15 @@ XM16 uut_n uut vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 XM17 gc uut_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM18 gc uut_n level vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Gate level. The switch gates are pulled up from vdda, the rail of the output
-* loads, so the switch margin at full scale does not lose the 20 mV by which vddd
-* may exceed vdda. Three stacked LVT diodes conduct only where the thresholds are
-* low, so their current through XRLEVEL lowers the level with the switch
-* threshold: 0.3 mV at ss_cold, 15 mV at tt, 61 mV at the hot, low-supply crossing
-* and 103 mV at ff_hot. gc shares the level, so com sits where it does in use
-* while a unit is measured.
-* Keep XRLEVEL this short and the diodes small. Wide diodes, or twice the
-* length, left a slow recovery of the level after each gate edge that took
-* settling past 5 ns.
-XRLEVEL vdda level vss sky130_fd_pr__res_high_po w=0.35 l=1.6
-XMC1 level level clamp1 vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMC2 clamp1 clamp1 clamp2 vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMC3 clamp2 clamp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-* About 100 fF on the level supplies the gate edge, which keeps the gp and gn
-* crossing near 1.45 V and gp or gn back 0.13 ns before gc falls at ss_cold.
-XMCAP vss level vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Gate level. The resistor carries this driver's copy of the bias branch's
+* current, so the level falls with the switch threshold while the current stays
+* capped. The cascode holds the sink's drain still, so an edge here does not
+* kick the shared level_bias line and with it the other drivers' levels.
+XRLEVEL vdda level vss sky130_fd_pr__res_high_po w=0.35 l=2
+XMCASC level level_cascode sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSINK sink level_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* 50 fF supplies the gate edge; 100 fF held the crossing 20 mV higher but slowed settling at the crossing
+XCLEVEL level vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Switch gate drivers, strong pull-up and weak pull-down for a crossing near
 * 1.5 V. The header is shared, as only one of gp and gn rises at a time, and is
@@ -69,6 +61,29 @@ CWN gn vss 10f
 CWC gc vss 10f
 .ends unit_driver
 
+.subckt gate_level_bias vdda vss ilevel level_bias level_cascode
+* Cap. The feed is copied onto a wide PMOS in weak inversion, which leaves
+* saturation within a few tens of mV, so the branch below runs uncapped at tt
+* and ss_cold and at about 2 uA wherever the thresholds are low.
+XMF1 ilevel ilevel vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF2 feed_gate ilevel vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF3 feed_gate feed_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF4 feed feed_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* Branch. Four stacked LVT diodes conduct only where the thresholds are low,
+* so the current and the drivers' drop rise from ss_cold to the fast corners.
+XRBIAS feed bias_top vss sky130_fd_pr__res_high_po w=0.35 l=3.2
+XMB1 bias_top bias_top bias_1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMB2 bias_1 bias_1 level_cascode vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMB3 level_cascode level_cascode level_bias vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* Mirror reference of the drivers' sinks, a sixth of their width. L 1 keeps
+* the copy from following each sink's drain.
+XMB4 level_bias level_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Decoupling of the cascode line, about 3.4 pF. With 0.85 pF and cascodes of
+* W 6, the edges of half the units moved this line by 5 mV.
+XCCASC vss level_cascode vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends gate_level_bias
+
 .subckt switch_driver vdda vddd vss clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
 + d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 uut0 uut1 uut2 uut3 uut4 uut5
 + uut6 uut7 uut8 uut9 uut10 uut11 uut12 uut13 uut14 uut15 uut16 uut17 uut18 uut19 uut20 uut21 uut22
@@ -77,7 +92,7 @@ CWC gc vss 10f
 + gp30 gp31 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18
 + gn19 gn20 gn21 gn22 gn23 gn24 gn25 gn26 gn27 gn28 gn29 gn30 gn31 gc0 gc1 gc2 gc3 gc4 gc5 gc6 gc7
 + gc8 gc9 gc10 gc11 gc12 gc13 gc14 gc15 gc16 gc17 gc18 gc19 gc20 gc21 gc22 gc23 gc24 gc25 gc26 gc27
-+ gc28 gc29 gc30 gc31 gpr gnr gcr
++ gc28 gc29 gc30 gc31 gpr gnr gcr ilevel
 
 * Clock gate. The enable latch is open while clk is low and the NAND takes the
 * pin clock itself, so clk_en may change from 50 ps after a rising edge.
@@ -108,40 +123,43 @@ CWCLK clk vss 10f
 CWLINE clk_line vss 60f
 CWLINEN clk_n_line vss 60f
 
+* gate-level bias
+XLEVEL vdda vss ilevel level_bias level_cascode gate_level_bias
+
 * unit drivers
-XD0 vdda vddd vss clk_line clk_n_line d0 uut0 gp0 gn0 gc0 unit_driver
-XD1 vdda vddd vss clk_line clk_n_line d1 uut1 gp1 gn1 gc1 unit_driver
-XD2 vdda vddd vss clk_line clk_n_line d2 uut2 gp2 gn2 gc2 unit_driver
-XD3 vdda vddd vss clk_line clk_n_line d3 uut3 gp3 gn3 gc3 unit_driver
-XD4 vdda vddd vss clk_line clk_n_line d4 uut4 gp4 gn4 gc4 unit_driver
-XD5 vdda vddd vss clk_line clk_n_line d5 uut5 gp5 gn5 gc5 unit_driver
-XD6 vdda vddd vss clk_line clk_n_line d6 uut6 gp6 gn6 gc6 unit_driver
-XD7 vdda vddd vss clk_line clk_n_line d7 uut7 gp7 gn7 gc7 unit_driver
-XD8 vdda vddd vss clk_line clk_n_line d8 uut8 gp8 gn8 gc8 unit_driver
-XD9 vdda vddd vss clk_line clk_n_line d9 uut9 gp9 gn9 gc9 unit_driver
-XD10 vdda vddd vss clk_line clk_n_line d10 uut10 gp10 gn10 gc10 unit_driver
-XD11 vdda vddd vss clk_line clk_n_line d11 uut11 gp11 gn11 gc11 unit_driver
-XD12 vdda vddd vss clk_line clk_n_line d12 uut12 gp12 gn12 gc12 unit_driver
-XD13 vdda vddd vss clk_line clk_n_line d13 uut13 gp13 gn13 gc13 unit_driver
-XD14 vdda vddd vss clk_line clk_n_line d14 uut14 gp14 gn14 gc14 unit_driver
-XD15 vdda vddd vss clk_line clk_n_line d15 uut15 gp15 gn15 gc15 unit_driver
-XD16 vdda vddd vss clk_line clk_n_line d16 uut16 gp16 gn16 gc16 unit_driver
-XD17 vdda vddd vss clk_line clk_n_line d17 uut17 gp17 gn17 gc17 unit_driver
-XD18 vdda vddd vss clk_line clk_n_line d18 uut18 gp18 gn18 gc18 unit_driver
-XD19 vdda vddd vss clk_line clk_n_line d19 uut19 gp19 gn19 gc19 unit_driver
-XD20 vdda vddd vss clk_line clk_n_line d20 uut20 gp20 gn20 gc20 unit_driver
-XD21 vdda vddd vss clk_line clk_n_line d21 uut21 gp21 gn21 gc21 unit_driver
-XD22 vdda vddd vss clk_line clk_n_line d22 uut22 gp22 gn22 gc22 unit_driver
-XD23 vdda vddd vss clk_line clk_n_line d23 uut23 gp23 gn23 gc23 unit_driver
-XD24 vdda vddd vss clk_line clk_n_line d24 uut24 gp24 gn24 gc24 unit_driver
-XD25 vdda vddd vss clk_line clk_n_line d25 uut25 gp25 gn25 gc25 unit_driver
-XD26 vdda vddd vss clk_line clk_n_line d26 uut26 gp26 gn26 gc26 unit_driver
-XD27 vdda vddd vss clk_line clk_n_line d27 uut27 gp27 gn27 gc27 unit_driver
-XD28 vdda vddd vss clk_line clk_n_line d28 uut28 gp28 gn28 gc28 unit_driver
-XD29 vdda vddd vss clk_line clk_n_line d29 uut29 gp29 gn29 gc29 unit_driver
-XD30 vdda vddd vss clk_line clk_n_line d30 uut30 gp30 gn30 gc30 unit_driver
-XD31 vdda vddd vss clk_line clk_n_line d31 uut31 gp31 gn31 gc31 unit_driver
+XD0 vdda vddd vss clk_line clk_n_line d0 uut0 gp0 gn0 gc0 level_bias level_cascode unit_driver
+XD1 vdda vddd vss clk_line clk_n_line d1 uut1 gp1 gn1 gc1 level_bias level_cascode unit_driver
+XD2 vdda vddd vss clk_line clk_n_line d2 uut2 gp2 gn2 gc2 level_bias level_cascode unit_driver
+XD3 vdda vddd vss clk_line clk_n_line d3 uut3 gp3 gn3 gc3 level_bias level_cascode unit_driver
+XD4 vdda vddd vss clk_line clk_n_line d4 uut4 gp4 gn4 gc4 level_bias level_cascode unit_driver
+XD5 vdda vddd vss clk_line clk_n_line d5 uut5 gp5 gn5 gc5 level_bias level_cascode unit_driver
+XD6 vdda vddd vss clk_line clk_n_line d6 uut6 gp6 gn6 gc6 level_bias level_cascode unit_driver
+XD7 vdda vddd vss clk_line clk_n_line d7 uut7 gp7 gn7 gc7 level_bias level_cascode unit_driver
+XD8 vdda vddd vss clk_line clk_n_line d8 uut8 gp8 gn8 gc8 level_bias level_cascode unit_driver
+XD9 vdda vddd vss clk_line clk_n_line d9 uut9 gp9 gn9 gc9 level_bias level_cascode unit_driver
+XD10 vdda vddd vss clk_line clk_n_line d10 uut10 gp10 gn10 gc10 level_bias level_cascode unit_driver
+XD11 vdda vddd vss clk_line clk_n_line d11 uut11 gp11 gn11 gc11 level_bias level_cascode unit_driver
+XD12 vdda vddd vss clk_line clk_n_line d12 uut12 gp12 gn12 gc12 level_bias level_cascode unit_driver
+XD13 vdda vddd vss clk_line clk_n_line d13 uut13 gp13 gn13 gc13 level_bias level_cascode unit_driver
+XD14 vdda vddd vss clk_line clk_n_line d14 uut14 gp14 gn14 gc14 level_bias level_cascode unit_driver
+XD15 vdda vddd vss clk_line clk_n_line d15 uut15 gp15 gn15 gc15 level_bias level_cascode unit_driver
+XD16 vdda vddd vss clk_line clk_n_line d16 uut16 gp16 gn16 gc16 level_bias level_cascode unit_driver
+XD17 vdda vddd vss clk_line clk_n_line d17 uut17 gp17 gn17 gc17 level_bias level_cascode unit_driver
+XD18 vdda vddd vss clk_line clk_n_line d18 uut18 gp18 gn18 gc18 level_bias level_cascode unit_driver
+XD19 vdda vddd vss clk_line clk_n_line d19 uut19 gp19 gn19 gc19 level_bias level_cascode unit_driver
+XD20 vdda vddd vss clk_line clk_n_line d20 uut20 gp20 gn20 gc20 level_bias level_cascode unit_driver
+XD21 vdda vddd vss clk_line clk_n_line d21 uut21 gp21 gn21 gc21 level_bias level_cascode unit_driver
+XD22 vdda vddd vss clk_line clk_n_line d22 uut22 gp22 gn22 gc22 level_bias level_cascode unit_driver
+XD23 vdda vddd vss clk_line clk_n_line d23 uut23 gp23 gn23 gc23 level_bias level_cascode unit_driver
+XD24 vdda vddd vss clk_line clk_n_line d24 uut24 gp24 gn24 gc24 level_bias level_cascode unit_driver
+XD25 vdda vddd vss clk_line clk_n_line d25 uut25 gp25 gn25 gc25 level_bias level_cascode unit_driver
+XD26 vdda vddd vss clk_line clk_n_line d26 uut26 gp26 gn26 gc26 level_bias level_cascode unit_driver
+XD27 vdda vddd vss clk_line clk_n_line d27 uut27 gp27 gn27 gc27 level_bias level_cascode unit_driver
+XD28 vdda vddd vss clk_line clk_n_line d28 uut28 gp28 gn28 gc28 level_bias level_cascode unit_driver
+XD29 vdda vddd vss clk_line clk_n_line d29 uut29 gp29 gn29 gc29 level_bias level_cascode unit_driver
+XD30 vdda vddd vss clk_line clk_n_line d30 uut30 gp30 gn30 gc30 level_bias level_cascode unit_driver
+XD31 vdda vddd vss clk_line clk_n_line d31 uut31 gp31 gn31 gc31 level_bias level_cascode unit_driver
 
 * reference driver, dumping outside calibration
-XDR vdda vddd vss clk_line clk_n_line vss cal_en gpr gnr gcr unit_driver
+XDR vdda vddd vss clk_line clk_n_line vss cal_en gpr gnr gcr level_bias level_cascode unit_driver
 .ends switch_driver
