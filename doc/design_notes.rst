@@ -209,3 +209,49 @@ Sequencer flow
 **Slow and hung sweeps on the extracted array.** A sweep that jumps from one unit to the next fell back to gmin stepping at many points, one stressed deck at ss_cold hung past its 600 s limit, and the fault runs fell back to transient operating points. The sweeps now fade each unit in over 20 points of 0.05, stop half a step past the last point and check the point count, and a 1 TOhm shunt from every node (``rshunt``) moves each unit by about 1 nA and halves the run. With the shunt, a source on a misspelled net no longer stops ngspice, so the bench rejects a source gain outside 0.5 to 1 and a stressed unit more than 0.1% from its target.
 
 **CI over its CPU budget.** With the model, the INL bench and the flow added, the first whole run took 139.9 CPU-minutes against 120. The array configuration's copy of the ten unit_sigma runs, which were the same runs as those of the models configuration, was dropped. The array_dc sweep got KLU and a 1 TOhm shunt, which cut a run from 30 to 20 CPU-seconds and moved each drop by about 1 uV alike. Four simulations at once in place of eight gave 134.1 CPU-minutes for about ten minutes less work, so contention was not the cause and eight are run again. Settling's step limit went from 20 to 50 ps, which moved its figures by 3 ps at most and cut a run from 160 to 92 CPU-seconds at tt. The last whole run took 134.6 CPU-minutes, so CI is still over its budget, and the calibration bench's six runs are most of it.
+
+Gate-level bias
+---------------
+
+Each driver's gate level is a res_high_po of W 0.35, L 2 from ``vdda``, loaded by an LVT sink of W 40, L 1 under an LVT cascode of W 2, L 0.15, with a MiM capacitor of 50 fF that supplies the gate edge. The sinks copy the current of one bias branch in ``switch_driver`` (``gate_level_bias``). The branch is fed with 2 uA from a mirror output of ``bias_mirror`` (port ``ilevel``), which is copied onto a PMOS LVT of W 80, L 2 in weak inversion. Below it, a res_high_po of L 3.2 feeds four stacked LVT diodes, whose bottom one (W 5, L 1) is the sinks' reference, and the node above it biases the cascodes. The diodes conduct only where the thresholds are low, so the drop rises from ss_cold to the fast corners as before. Once the branch reaches 2 uA, the PMOS leaves saturation, and the drivers' current stops growing. The branch has no loop and is not self-biased, because the mirror's current starts it.
+
+The table gives the level and its cost at each corner (``signoff sim``, schematic drivers, extracted array, nominal devices). The drop comes from the ``headroom`` bench, power from the ``function`` bench and settling from the ``settling`` bench. Power before the change was not run at ss_cold and at the crossing.
+
+.. list-table:: Gate level, power and settling, before and after
+   :header-rows: 1
+
+   * - Corner
+     - Drop below vdda (mV)
+     - Macro power (mW)
+     - Settling (ns)
+   * - tt
+     - 15 before, 13.3 after
+     - 2.00 before, 1.928 after
+     - 2.74 before, 2.84 after
+   * - ss_cold
+     - 0.3 before, 0.15 after
+     - 1.551 after
+     - 3.25 before, 3.23 after
+   * - ff_hot
+     - 103 before, 43.7 after
+     - 4.52 before, 2.827 after
+     - 1.87 before, 2.72 after
+   * - hot_low_supply_ff
+     - 61 before, 53.7 after
+     - 2.473 after
+     - 2.44 before, 4.30 after
+
+Power at ff_hot is 1.47 times the tt figure, against 2.26 before. Each driver's level draws about 4 uA at tt and 15 uA at ff_hot, against 6 and 44 uA before. The cost is settling at the fast corners, because the level now recovers through its resistor alone, while the diode clamp of the first network recovered faster where it drew most current. The switches' margin at the crossing with ``vddd`` 20 mV high is 62.3 to 73.2 mV on three samples, and M1 keeps 73.8 mV at ss_cold. The ss_cold and ff_hot settling and the ss_cold power were run with a sink of W 45, which drew 12% more current than the final W 40 and left the level at ss_cold within 0.2 mV of vdda either way.
+
+At the crossing the function stream's fitted switching term is -0.000310 LSB against the bound of 0.0002 LSB (-0.000198 before), while it is -0.000174 LSB at ff_hot and -0.000027 LSB at tt. The switches are nearest triode there, so the slower recovery of the level after each edge reaches the output. This is open.
+
+Attempts that did not work (``signoff sim``, extracted array, unless stated):
+
+- A sink of W 6.5, L 0.15 copied the branch five times too high at tt (66 mV of drop against 13 mV in the branch), because its drain sits near 1.7 V and the short device follows it. L 1 brings the copy within about 20%, and the cascode puts the sink's drain near the reference's.
+- Feeding the branch straight from the mirror's PMOS, which runs in strong inversion, gave a soft cap. At tt the feed already took 31 mV, and it cut the current at the hot, low-supply crossing as much as at ff_hot (hand DC runs). The copy in weak inversion leaves saturation within a few tens of mV. With L 4 on the NMOS copy and L 2 on the PMOS, the current at ff_hot is 1.10 times that at the crossing, against 1.13 with L 1.
+- Three diodes in the branch gave 1.6 to 1.8 times the crossing's current at ff_hot. With four, the current grows faster from tt to the crossing and is capped sooner above it.
+- A resistor of L 3.2 in each driver (half the current for the same drop) took settling at ss_cold to 4.68 ns, because the level recovers with the resistor's time constant. L 2 is kept.
+- A level capacitor of 98 fF with L 2 gave settling of 3.97 ns at ss_cold, 3.42 ns at tt, 3.07 ns at ff_hot and 4.80 ns at the crossing, and 72 fF gave 3.68 and 4.52 ns at ss_cold and the crossing. At the crossing the switches are near triode, so the output follows the level's recovery. With 50 fF the gp and gn crossing at ss_cold is 1.43 V against 1.45 V, and gp or gn is back 0.11 ns before ``gc`` falls against 0.13 ns (``driver`` bench).
+- Without the cascode, the edges of about half the units moved ``level_bias`` by 5.2 mV peak to peak in the ``driver`` bench at tt, and the level of a unit that did not switch by 3.2 mV, because each sink's drain follows its level's dip and couples into the shared gate line. A cascode of W 6 with 0.85 pF on its gate line still moved that line by 5 mV. With W 2 and 3.4 pF, the lines move by 0.19 mV (``level_bias``) and 0.54 mV (``level_cascode``). The level of the unit that does not switch still moves by 1.9 mV peak to peak, and that path was not traced.
+
+**CPU time of the calibration run.** One calibration run at tt took 943 and 936 CPU-seconds of transient analysis before the change (``signoff sim`` of the ``calibration`` bench, two samples at once) and 862 and 813 CPU-seconds after it (sink of W 45), with the same 104,000 to 105,000 Newton iterations and 26,500 time points. Both figures are over the 600 s of the Virel architecture (Budgets, CI time). The run's time points are set by the clock: in a cycle of the trim, each clock edge costs about 15 time points, because every breakpoint of the clock source cuts the step to a few ps and ngspice doubles it back to 2 ns. On a 2.3 us part of the run with both circuits at once, the new network saved 4% of the time at the same iteration count. Gear integration took 25% more time points, clock edges of 0.3 ns in place of 0.1 ns saved 2%, and ``xtrtol`` of 14 in place of 7 saved 10% of the time points and 6% of the iterations, which was not taken because it loosens the truncation error that the trim's readings rest on.

@@ -37,10 +37,13 @@ XM18 gc uut_n level vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87
 * current, so the level falls with the switch threshold while the current stays
 * capped. The cascode holds the sink's drain still, so an edge here does not
 * kick the shared level_bias line and with it the other drivers' levels.
+* L 2 keeps the level's recovery after an edge short; L 3.2 took settling at
+* ss_cold to 4.7 ns. The sink is eight times the branch's reference, and the
+* cascode is narrow, so its gate line takes little of each edge.
 XRLEVEL vdda level vss sky130_fd_pr__res_high_po w=0.35 l=2
 XMCASC level level_cascode sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSINK sink level_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
-* 50 fF supplies the gate edge; 100 fF held the crossing 20 mV higher but slowed settling at the crossing
+XMSINK sink level_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 50 fF supplies the gate edge; 98 fF slowed settling at the hot, low-supply crossing to 4.8 ns
 XCLEVEL level vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Switch gate drivers, strong pull-up and weak pull-down for a crossing near
@@ -61,6 +64,7 @@ CWN gn vss 10f
 CWC gc vss 10f
 .ends unit_driver
 
+* Bias of the drivers' gate levels
 .subckt gate_level_bias vdda vss ilevel level_bias level_cascode
 * Cap. The feed is copied onto a wide PMOS in weak inversion, which leaves
 * saturation within a few tens of mV, so the branch below runs uncapped at tt
@@ -72,12 +76,14 @@ XMF4 feed feed_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 
 
 * Branch. Four stacked LVT diodes conduct only where the thresholds are low,
 * so the current and the drivers' drop rise from ss_cold to the fast corners.
+* The upper three are wide, so the stack conducts about 0.6 uA at tt, and the
+* node above the reference biases the drivers' cascodes.
 XRBIAS feed bias_top vss sky130_fd_pr__res_high_po w=0.35 l=3.2
 XMB1 bias_top bias_top bias_1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMB2 bias_1 bias_1 level_cascode vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMB3 level_cascode level_cascode level_bias vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* Mirror reference of the drivers' sinks, a sixth of their width. L 1 keeps
-* the copy from following each sink's drain.
+* Mirror reference of the drivers' sinks, an eighth of their width. L 1 and
+* the cascodes keep the copy from following each sink's drain.
 XMB4 level_bias level_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Decoupling of the cascode line, about 3.4 pF. With 0.85 pF and cascodes of
 * W 6, the edges of half the units moved this line by 5 mV.
