@@ -213,7 +213,7 @@ Sequencer flow
 Gate-level bias
 ---------------
 
-Each driver's gate level is a res_high_po of W 0.35, L 2 from ``vdda``, loaded by an LVT sink of W 40, L 1 under an LVT cascode of W 2, L 0.15, with a MiM capacitor of 50 fF that supplies the gate edge. The sinks copy the current of one bias branch in ``switch_driver`` (``gate_level_bias``). The branch is fed with 2 uA from a mirror output of ``bias_mirror`` (port ``ilevel``), which is copied onto a PMOS LVT of W 80, L 2 in weak inversion. Below it, a res_high_po of L 3.2 feeds four stacked LVT diodes, whose bottom one (W 5, L 1) is the sinks' reference, and the node above it biases the cascodes. The diodes conduct only where the thresholds are low, so the drop rises from ss_cold to the fast corners as before. Once the branch reaches 2 uA, the PMOS leaves saturation, and the drivers' current stops growing. The branch has no loop and is not self-biased, because the mirror's current starts it.
+Each driver's gate level is a res_high_po of W 0.35, L 2 from ``vdda``, loaded by an LVT sink of W 40, L 1 under an LVT cascode of W 2, L 0.15, with a MiM capacitor of 50 fF that supplies the gate edge. The sinks copy the current of one bias branch in ``switch_driver`` (``gate_level_bias``). The branch is fed with 2 uA from a mirror output of ``bias_mirror`` (port ``ilevel``), which is copied onto a PMOS LVT of W 80, L 2 in weak inversion. Below it, a res_high_po of L 3.2 feeds four stacked LVT diodes, whose bottom one (W 5, L 1) is the sinks' reference, and the node above it biases the cascodes. The diodes conduct only where the thresholds are low, so the drop rises from ss_cold to the fast corners as before. The PMOS passes what the branch draws up to 2 uA and saturates there, so the drivers' current stops growing at the fast corners. The branch has no loop and is not self-biased, because the mirror's current starts it.
 
 The table gives the level and its cost at each corner (``signoff sim``, schematic drivers, extracted array, nominal devices). The drop comes from the ``headroom`` bench, power from the ``function`` bench and settling from the ``settling`` bench. Power before the change was not run at ss_cold and at the crossing.
 
