@@ -29,7 +29,7 @@ def time_grid(cycles, first=FIRST):
 
 def waveform(levels, switches, q_volts, first=FIRST):
     """Output that settles from each level to the next after the edge and carries a glitch of area
-    q_volts × switches × PERIOD in each period."""
+    q_volts × switches × PERIOD in each period (q_volts may differ from period to period)."""
     levels = np.asarray(levels, dtype=float)
     time = time_grid(levels.size, first)
     cycle = np.clip(np.floor((time - first) / PERIOD).astype(int), 0, levels.size - 1)
@@ -37,7 +37,8 @@ def waveform(levels, switches, q_volts, first=FIRST):
     previous = np.where(cycle > 0, levels[np.maximum(cycle - 1, 0)], levels[0])
     settling = np.where(since < DELAY, 1.0, np.exp(-np.clip(since - DELAY, 0, None) / TAU))
     values = levels[cycle] + (previous - levels[cycle]) * settling
-    height = q_volts * np.asarray(switches)[cycle] * PERIOD / (GLITCH_WIDTH * math.sqrt(2 * math.pi))
+    area = np.broadcast_to(np.asarray(q_volts, dtype=float), levels.shape) * np.asarray(switches)
+    height = area[cycle] * PERIOD / (GLITCH_WIDTH * math.sqrt(2 * math.pi))
     values += height * np.exp(-0.5 * ((since - GLITCH_AT) / GLITCH_WIDTH) ** 2) * (since >= 0)
     edges = first + PERIOD * np.arange(levels.size + 1)
     return time, values, edges
@@ -178,54 +179,109 @@ def test_pattern_q_garbled_input_fails(change):
 
 # Stream fit
 STREAM_CODES, STREAM_SELECTS = dynamic.read_stream("tests/cases/function_stream.txt")
+STREAM_SWITCHES = np.r_[0, dynamic.switch_counts(STREAM_SELECTS)]
+FIRST_RECORDED = stimulus.WARMUP
 
 
-def stream_averages(q_lsb, gain=LSB, offset=0.1):
-    switches = np.r_[0, dynamic.switch_counts(STREAM_SELECTS)]
-    time, values, edges = waveform(offset + gain * STREAM_CODES, switches, q_lsb * gain)
-    return dynamic.period_averages(time, values, edges), switches
+def stream_run(q_lsb, level_q_lsb=0.0, gain=LSB, offset=0.1, curvature=0.0, first=FIRST):
+    """Time, output and edges of the committed stream, with the switching term q_lsb plus level_q_lsb
+    for each LSB of the previous code above mid-scale, and a static bow of curvature LSB a code squared."""
+    centred = STREAM_CODES - dynamic.HALF
+    levels = offset + gain * (STREAM_CODES + curvature * centred ** 2)
+    previous = np.r_[0, centred[:-1]]
+    return waveform(levels, STREAM_SWITCHES, gain * (q_lsb + level_q_lsb * previous), first)
 
 
-@pytest.mark.parametrize("q", [0.0019, -0.0019, 0.0002])
-def test_stream_fit_known_term_and_isi(q):
-    averages, switches = stream_averages(q)
-    fit = dynamic.stream_fit(averages[8:], STREAM_CODES[8:], STREAM_CODES[7:-1], switches[8:])
+def fit_stream(time, values, edges, recorded=slice(FIRST_RECORDED, None), noise=None):
+    averages = dynamic.period_averages(time, values, edges)
+    if noise is not None:
+        averages = averages + noise
+    settled = np.interp(edges[:-1] + 9.5e-9, time, values)
+    index = np.arange(STREAM_CODES.size)[recorded]
+    return dynamic.stream_fit(averages[index], settled[index], settled[index - 1], STREAM_CODES[index],
+                              STREAM_CODES[index - 1], STREAM_SWITCHES[index])
+
+
+@pytest.mark.parametrize("q, level_q", [(0.0019, 0.0), (-0.0019, 0.0), (0.0002, -9e-5), (-0.0002, 9e-5)])
+def test_stream_fit_known_term_level_and_isi(q, level_q):
+    fit = fit_stream(*stream_run(q, level_q))
     assert fit["q_lsb"] == pytest.approx(q, abs=5e-6)
+    assert fit["level_q_lsb"] == pytest.approx(level_q, abs=1e-6)
     assert fit["isi"] == pytest.approx(ISI, abs=1e-4)
     assert fit["gain"] == pytest.approx(LSB, rel=1e-4)
     assert fit["residual_lsb"] < 1e-4
 
 
 def test_stream_fit_without_a_term_reads_zero():
-    averages, switches = stream_averages(0.0, gain=0.02)
-    fit = dynamic.stream_fit(averages[8:], STREAM_CODES[8:], STREAM_CODES[7:-1], switches[8:])
-    assert abs(fit["q_lsb"]) < 5e-6 and fit["gain"] == pytest.approx(0.02, rel=1e-4)
+    fit = fit_stream(*stream_run(0.0, gain=0.02))
+    assert abs(fit["q_lsb"]) < 5e-6 and abs(fit["level_q_lsb"]) < 5e-7
+    assert fit["gain"] == pytest.approx(0.02, rel=1e-4)
+
+
+@pytest.mark.parametrize("curvature", [2e-5, -2e-5])
+def test_stream_fit_ignores_a_static_bow(curvature):
+    # A bow of 0.0029 LSB at the stream's extreme codes, an even function of the signal like the switch
+    # count, which a fit against the codes took for a switching term
+    fit = fit_stream(*stream_run(0.0001, curvature=curvature))
+    assert fit["q_lsb"] == pytest.approx(0.0001, abs=5e-6)
+    assert fit["residual_lsb"] < 1e-4
+
+
+def test_stream_fit_standard_error_matches_the_spread():
+    time, values, edges = stream_run(0.0)
+    rng = np.random.default_rng(5)
+    fits = [fit_stream(time, values, edges, noise=0.002 * LSB * rng.standard_normal(STREAM_CODES.size))
+            for _ in range(300)]
+    spread = np.std([fit["q_lsb"] for fit in fits])
+    print(f"spread of q {spread:.3g} LSB, mean standard error {np.mean([fit['q_se_lsb'] for fit in fits]):.3g}")
+    assert np.mean([fit["q_se_lsb"] for fit in fits]) == pytest.approx(spread, rel=0.15)
+    assert np.mean([fit["residual_lsb"] for fit in fits]) == pytest.approx(0.002, rel=0.15)
 
 
 def test_stream_fit_garbled_input_fails():
-    averages, switches = stream_averages(0.001)
-    codes, previous = STREAM_CODES[8:], STREAM_CODES[7:-1]
+    time, values, edges = stream_run(0.001)
+    averages = dynamic.period_averages(time, values, edges)[8:]
+    settled = np.interp(edges[:-1] + 9.5e-9, time, values)
+    inputs = [averages, settled[8:], settled[7:-1], STREAM_CODES[8:], STREAM_CODES[7:-1], STREAM_SWITCHES[8:]]
+    assert dynamic.stream_fit(*inputs)["q_lsb"] == pytest.approx(0.001, abs=5e-6)
+    short = [values[:-1] if index == 0 else values for index, values in enumerate(inputs)]
+    missing = [np.r_[values[:-1], np.nan] if index == 1 else values for index, values in enumerate(inputs)]
+    falling = [-values if index in (1, 2) else values for index, values in enumerate(inputs)]
+    inverted = [-values if index == 0 else values for index, values in enumerate(inputs)]
+    held = [np.full(values.size, 16) if index in (3, 4) else values for index, values in enumerate(inputs)]
+    few = [values[:6] for values in inputs]
+    for case in (short, missing, falling, inverted, held, few):
+        with pytest.raises(MeasureError):
+            dynamic.stream_fit(*case)
+
+
+# Band share
+def test_band_share_of_white_noise_is_the_band():
+    values = np.random.default_rng(2).standard_normal(4096)
+    assert dynamic.band_share(values, 8) == pytest.approx(1 / 8, abs=0.02)
+
+
+@pytest.mark.parametrize("cycles, inside", [(7, True), (29, True), (40, False), (300, False)])
+def test_band_share_of_a_tone(cycles, inside):
+    values = 0.3 + np.sin(2 * np.pi * cycles * np.arange(512) / 512)
+    share = dynamic.band_share(values, 8)
+    assert share > 0.99 if inside else share < 0.01
+
+
+@pytest.mark.parametrize("values, osr", [(np.r_[np.zeros(63), np.nan], 8), (np.ones(64), 8), (np.zeros((8, 8)), 8),
+                                         (np.arange(20.0), 8), (np.arange(64.0), 0)])
+def test_band_share_garbled_input_fails(values, osr):
     with pytest.raises(MeasureError):
-        dynamic.stream_fit(averages[8:-1], codes, previous, switches[8:])
-    with pytest.raises(MeasureError):
-        dynamic.stream_fit(np.r_[averages[8:-1], np.nan], codes, previous, switches[8:])
-    with pytest.raises(MeasureError):
-        dynamic.stream_fit(-averages[8:], codes, previous, switches[8:])
-    with pytest.raises(MeasureError):
-        dynamic.stream_fit(averages[8:], codes, codes, switches[8:])
-    with pytest.raises(MeasureError):
-        dynamic.stream_fit(averages[8:14], codes[:6], previous[:6], switches[8:14])
+        dynamic.band_share(values, osr)
 
 
 # Function bench
-def function_run(folder, q_lsb, step_ns=None):
+def function_run(folder, q_lsb, step_ns=None, level_q_lsb=0.0):
     """Run folder of the function bench with the stream's output carrying q_lsb a switching unit."""
-    switches = np.r_[0, dynamic.switch_counts(STREAM_SELECTS)]
-    differential = 0.001 + LSB * (STREAM_CODES - 16)
-    time, values, _ = waveform(differential, switches, q_lsb * LSB, stimulus.FIRST_EDGE_NS * 1e-9)
+    time, values, _ = stream_run(q_lsb, level_q_lsb, offset=0.001 - 16 * LSB, first=stimulus.FIRST_EDGE_NS * 1e-9)
     if step_ns:
+        values = np.interp(np.arange(0, time[-1], step_ns * 1e-9), time, values)
         time = np.arange(0, time[-1], step_ns * 1e-9)
-        values = np.interp(time, *waveform(differential, switches, q_lsb * LSB, stimulus.FIRST_EDGE_NS * 1e-9)[:2])
     supply = np.full(time.size, -9e-4)
     columns = [1.2 - values / 2, 1.2 + values / 2, supply, supply / 10]
     rows = [" ".join(f"{instant:.9e} {column[index]:.9e}" for column in columns) for index, instant in enumerate(time)]
@@ -233,12 +289,15 @@ def function_run(folder, q_lsb, step_ns=None):
     (folder / "run.log").write_text("supply_v = 1.8\n")
 
 
-@pytest.mark.parametrize("q", [0.0019, -0.0019])
-def test_post_function_fits_the_stream(tmp_path, q):
-    function_run(tmp_path, q)
+@pytest.mark.parametrize("q, level_q", [(0.0019, 0.0), (-0.0019, 9e-5)])
+def test_post_function_fits_the_stream(tmp_path, q, level_q):
+    function_run(tmp_path, q, level_q_lsb=level_q)
     figures = post.function(tmp_path)
     print(figures)
     assert figures["stream_q_lsb"] == pytest.approx(q, abs=5e-6)
+    assert figures["stream_level_q_lsb"] == pytest.approx(level_q, abs=1e-6)
+    assert 0 < figures["stream_q_se_lsb"] < 5e-6
+    assert figures["stream_residual_lsb"] < 1e-4 and 0 <= figures["stream_residual_band"] <= 1
     assert figures["stream_isi"] == pytest.approx(ISI, abs=1e-4)
     assert figures["power_mw"] == pytest.approx(1.8 * 0.99, rel=1e-3)
 
@@ -257,9 +316,21 @@ def test_post_function_garbled_waveform_fails(tmp_path):
         post.function(tmp_path)
 
 
+def test_post_function_missing_waveform_fails(tmp_path):
+    function_run(tmp_path, 0.0019)
+    (tmp_path / "function.dat").unlink()
+    with pytest.raises(OSError):
+        post.function(tmp_path)
+
+
+def test_post_stream_residual_missing_waveform_fails(tmp_path):
+    with pytest.raises((OSError, MeasureError)):
+        post.stream_residual(tmp_path)
+
+
 # Stream file
 def test_stream_file_reads_codes_and_selects():
-    assert STREAM_CODES.size == STREAM_SELECTS.shape[0] == 72
+    assert STREAM_CODES.size == STREAM_SELECTS.shape[0] == stimulus.WARMUP + stimulus.SAMPLES
     assert list(STREAM_SELECTS.sum(axis=1)) == list(STREAM_CODES)
 
 

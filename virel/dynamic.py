@@ -9,7 +9,7 @@ from .measure import MeasureError
 UNITS = 32
 HALF = UNITS // 2
 FAST, SLOW = 1, 2
-STREAM_COLUMNS = ("constant", "code", "previous", "switches")
+STREAM_COLUMNS = ("constant", "settled", "previous", "switches", "level")
 
 
 def period_averages(time, values, edges):
@@ -142,32 +142,74 @@ def read_stream(path):
     return np.array(codes), np.array(selects)
 
 
-def stream_fit(averages, codes, previous, switches):
-    """Least-squares fit of the period averages against a constant, the code, the previous code and the
-    number of units that switch.
+def stream_fit(averages, settled, previous_settled, codes, previous, switches):
+    """Least-squares fit of the period averages against a constant, the settled output of the period
+    and of the one before, the number of units that switch, and that number times the previous code's
+    distance from mid-scale.
 
-    The gain is the sum of the two code coefficients, which is what a code held for many periods gives,
-    and q is the switching coefficient over that gain, in LSB a switching unit. isi is the previous code's
-    share of the gain, and residual_lsb the rms of what the fit leaves."""
-    columns = [np.asarray(values, dtype=float) for values in (averages, codes, previous, switches)]
+    The settled samples carry the static transfer, so its curvature, which is an even function of the
+    signal like the switch count, does not leak into the switching term. The gain is the held-code
+    slope of the fit in volts a code, and q is the switching coefficient over that gain, in LSB a
+    switching unit, with its standard error. level_q is the change of q with the output level that the
+    units switch from, in LSB a switching unit for each LSB above mid-scale. isi is the previous
+    period's share of the gain, and residuals what the fit leaves, in LSB."""
+    columns = [np.asarray(values, dtype=float) for values in (averages, settled, previous_settled, codes, previous,
+                                                              switches)]
     if any(values.ndim != 1 or values.shape != columns[0].shape for values in columns):
-        raise MeasureError("need one code, previous code and switch count for each period average")
+        raise MeasureError("need two settled samples, a code, a previous code and a switch count for each "
+                           "period average")
     if not all(np.all(np.isfinite(values)) for values in columns):
         raise MeasureError("a stream value is not finite")
-    averages = columns[0]
-    matrix = np.column_stack([np.ones_like(averages)] + columns[1:])
+    averages, settled, previous_settled, codes, previous, switches = columns
+    matrix = np.column_stack([np.ones_like(averages), settled, previous_settled, switches,
+                              switches * (previous - HALF)])
     if averages.size < 2 * matrix.shape[1]:
         raise MeasureError(f"{averages.size} periods are too few to fit {matrix.shape[1]} terms")
+    if np.ptp(codes) == 0:
+        raise MeasureError("the stream holds one code, so the settled samples give no slope")
+
+    # Volts a code of the settled samples
+    slope = np.polyfit(codes, settled, 1)[0]
+    if not slope > 0:
+        raise MeasureError(f"the settled output does not rise with code ({slope:.3g} V a code)")
+
     coefficients, _, rank, _ = np.linalg.lstsq(matrix, averages, rcond=None)
     if rank < matrix.shape[1]:
-        raise MeasureError("the stream does not separate code, previous code and switching")
+        raise MeasureError("the stream does not separate the settled output, switching and level")
     terms = dict(zip(STREAM_COLUMNS, coefficients))
-    gain = terms["code"] + terms["previous"]
+    weight = terms["settled"] + terms["previous"]
+    gain = weight * slope
     if not gain > 0:
-        raise MeasureError(f"the output does not rise with code (gain {gain:.3g} a code)")
+        raise MeasureError(f"the period averages do not rise with code (gain {gain:.3g} V a code)")
     residual = averages - matrix @ coefficients
-    return {"q_lsb": float(terms["switches"] / gain), "gain": float(gain), "isi": float(terms["previous"] / gain),
-            "residual_lsb": float(np.sqrt(np.mean(residual ** 2)) / gain)}
+
+    # Carry the covariance of the coefficients through q = switches / gain
+    variance = np.sum(residual ** 2) / (averages.size - matrix.shape[1])
+    covariance = variance * np.linalg.inv(matrix.T @ matrix)
+    q = terms["switches"] / gain
+    gradient = np.array([0.0, -q / weight, -q / weight, 1 / gain, 0.0])
+    return {"q_lsb": float(q), "q_se_lsb": float(np.sqrt(gradient @ covariance @ gradient)),
+            "level_q_lsb": float(terms["level"] / gain), "gain": float(gain), "isi": float(terms["previous"] / weight),
+            "residual_lsb": float(np.sqrt(np.mean(residual ** 2)) / gain), "residuals": residual / gain}
+
+
+def band_share(values, osr):
+    """Share of the power of values, about their mean and under a Hann window, that lies in the band of
+    oversampling ratio osr, the lowest 1/(2·osr) of the spectrum."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasureError("the record is not a finite vector")
+    if not osr >= 1:
+        raise MeasureError(f"an oversampling ratio of {osr!r} has no band")
+    edge = int(values.size // (2 * osr))
+    if edge < 2:
+        raise MeasureError(f"{values.size} values are too few to resolve a band of 1/{2 * osr} of the spectrum")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(values.size) / values.size)
+    power = np.abs(np.fft.rfft((values - values.mean()) * window)) ** 2
+    total = power[1:].sum()
+    if not total > 0:
+        raise MeasureError("the record is constant")
+    return float(power[1:edge + 1].sum() / total)
 
 
 def transition_sequence():

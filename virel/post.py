@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dynamic, measure, stimulus
+from . import dynamic, measure, model, stimulus
 
 SAMPLE_AT_NS = 9.5
 SETTLE_BAND_V = 1.28e-3
@@ -15,6 +15,10 @@ SETTLE_BAND_V = 1.28e-3
 MIN_PERIOD_POINTS = 10
 WALK_READ_BEFORE_S = 1e-9
 STREAM = Path("tests/cases/function_stream.txt")
+LONG_STREAM = Path("build/stream_residual/function_stream.txt")
+# nodes that the stream_residual bench saves after its outputs and supplies
+STREAM_PROBES = (("vbn", "xcore.vbn"), ("vbc", "xcore.vbc"), ("ibias", "ibias"), ("level0", "xcore.xdriver.xd0.level"),
+                 ("level16", "xcore.xdriver.xd16.level"))
 STRESSED_UNITS = tuple(range(1, 32, 2))
 TRIM_THRESHOLDS = range(1, 8)
 
@@ -57,31 +61,69 @@ def comparator(folder):
     return {"trim_error_na": _worst_of(folder, [f"threshold_error_na_{code}" for code in range(8)], "max")}
 
 
-def function(folder):
-    """Largest sample error after gain and offset, supply power, and the fit of the period averages
-    against code, previous code and the number of units that switch, over the recorded samples."""
-    (vdd,) = measure.read_figures(_log(folder), ["supply_v"])
-    time, outp, outn, supply_a, supply_d = measure.read_columns(folder / "function.dat", 4)
-    codes, selects = dynamic.read_stream(STREAM)
+def _stream(time, differential, codes, selects):
+    """Fit of the period averages of a stream run over its recorded samples, with the settled samples
+    of each recorded period and the one before it."""
     recorded = np.arange(stimulus.WARMUP, len(codes))
     edges = (stimulus.FIRST_EDGE_NS + recorded * stimulus.PERIOD_NS) * 1e-9
-    volts = measure.sample_at(time, outn - outp, edges + SAMPLE_AT_NS * 1e-9)
-    start, stop = edges[0], edges[-1] + stimulus.PERIOD_NS * 1e-9
-    window = (time >= start) & (time <= stop)
-    current = -np.trapezoid((supply_a + supply_d)[window], time[window]) / (time[window][-1] - time[window][0])
-
-    # Fit the period averages
-    bounds = np.append(edges, stop)
+    bounds = np.append(edges, edges[-1] + stimulus.PERIOD_NS * 1e-9)
     points = np.diff(np.searchsorted(time, bounds))
     if points.min() < MIN_PERIOD_POINTS:
         raise measure.MeasureError(f"a period holds only {points.min()} saved points, fewer than "
                                    f"{MIN_PERIOD_POINTS}, so its average is not resolved")
-    averages = dynamic.period_averages(time, outn - outp, bounds)
+    averages = dynamic.period_averages(time, differential, bounds)
+    settled = measure.sample_at(time, differential, np.append(edges[0] - stimulus.PERIOD_NS * 1e-9, edges)
+                                + SAMPLE_AT_NS * 1e-9)
     switches = dynamic.switch_counts(selects)[recorded - 1]
-    fit = dynamic.stream_fit(averages, codes[recorded], codes[recorded - 1], switches)
-    return {"code_error_lsb": measure.code_error_lsb(codes[recorded], volts), "power_mw": 1e3 * vdd * current,
-            "stream_q_lsb": fit["q_lsb"], "stream_isi": fit["isi"], "stream_residual_lsb": fit["residual_lsb"],
-            "period_points_min": int(points.min())}
+    fit = dynamic.stream_fit(averages, settled[1:], settled[:-1], codes[recorded], codes[recorded - 1], switches)
+    fit["band_share"] = dynamic.band_share(fit["residuals"], model.OSR)
+    return recorded, edges, bounds, settled[1:], averages, points, fit
+
+
+def _stream_figures(fit):
+    return {"stream_q_lsb": fit["q_lsb"], "stream_q_se_lsb": fit["q_se_lsb"], "stream_level_q_lsb": fit["level_q_lsb"],
+            "stream_isi": fit["isi"], "stream_residual_lsb": fit["residual_lsb"],
+            "stream_residual_band": fit["band_share"]}
+
+
+def function(folder):
+    """Largest sample error after gain and offset, supply power, and the fit of the period averages
+    against the settled output, the number of units that switch and its level term, over the recorded
+    samples, with the rms of what the fit leaves and the share of it that lies in the band."""
+    (vdd,) = measure.read_figures(_log(folder), ["supply_v"])
+    time, outp, outn, supply_a, supply_d = measure.read_columns(folder / "function.dat", 4)
+    codes, selects = dynamic.read_stream(STREAM)
+    recorded, edges, bounds, settled, _, points, fit = _stream(time, outn - outp, codes, selects)
+    window = (time >= bounds[0]) & (time <= bounds[-1])
+    current = -np.trapezoid((supply_a + supply_d)[window], time[window]) / (time[window][-1] - time[window][0])
+    return {"code_error_lsb": measure.code_error_lsb(codes[recorded], settled), "power_mw": 1e3 * vdd * current,
+            **_stream_figures(fit), "period_points_min": int(points.min())}
+
+
+def stream_residual(folder):
+    """The fit of the long stream, and how the residual that code, ISI and the switch count leave follows
+    the level term and the period averages of the bias lines and gate levels."""
+    names = [name for name, _ in STREAM_PROBES]
+    time, outp, outn, *probes = measure.read_columns(folder / "stream_residual.dat", 2 + len(names))
+    codes, selects = dynamic.read_stream(LONG_STREAM)
+    recorded, _, bounds, _, averages, _, fit = _stream(time, outn - outp, codes, selects)
+    figures = _stream_figures(fit)
+    figures["stream_samples"] = recorded.size
+
+    # Put the level term back into the residual
+    switches = dynamic.switch_counts(selects)[recorded - 1].astype(float)
+    level = switches * (codes[recorded - 1] - dynamic.HALF)
+    plain = fit["residuals"] + fit["level_q_lsb"] * (level - level.mean())
+    figures["plain_residual_lsb"] = float(np.sqrt(np.mean(plain ** 2)))
+    figures["plain_residual_band"] = dynamic.band_share(plain, model.OSR)
+    figures["level_correlation"] = float(np.corrcoef(plain, level)[0, 1])
+
+    # Follow each probe over the periods
+    for name, values in zip(names, probes):
+        means = dynamic.period_averages(time, values, bounds)
+        figures[f"{name}_swing_mv"] = 1e3 * float(np.ptp(means))
+        figures[f"{name}_correlation"] = float(np.corrcoef(plain, means)[0, 1])
+    return figures
 
 
 def settling(folder):
@@ -172,7 +214,7 @@ def calibration(folder):
 
 
 BENCHES = {"array_dc": array_dc, "noise": noise, "headroom": headroom, "driver": driver, "comparator": comparator,
-           "function": function, "settling": settling, "calibration": calibration,
+           "function": function, "stream_residual": stream_residual, "settling": settling, "calibration": calibration,
            "calibration_stress": calibration_stress}
 
 
