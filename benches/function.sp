@@ -19,7 +19,7 @@ RCALVOTES cal_votes 0 1k
 .control
 set xtrtol=7
 save v(outp) v(outn) i(vdda) i(vddd) v(vdda)
-tran 1n 745n 0 1n
+tran 1n $&stream_stop 0 1n
 let supply_v = v(vdda)[0]
 print supply_v
 wrdata function.dat v(outp) v(outn) i(vdda) i(vddd)
