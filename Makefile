@@ -7,7 +7,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/trim_sequencer.sv rtl/trim_sequencer_cosim.sv
 
 .PHONY: all deps rtl logic-test reset-test stimulus sizing unit-test test signoff calibration-nine calibration-seeds \
-	crossings dynamic-seeds clean layout layout-picture plots datasheet flow
+	crossings dynamic-seeds stream-residual clean layout layout-picture plots datasheet flow
 
 # The rows of each bench and their figures; the calibration run also reports
 # each sizing window and each trimmed unit as it goes
@@ -127,3 +127,12 @@ crossings: rtl layout
 	  for corner in hot_low_supply_ff cold_res_low_ss; do \
 	    signoff sim $(CROSSINGS) headroom --corner $$corner; done; \
 	  signoff sim $(CROSSINGS) settling --corner cold_res_low_ss; } 2>&1 | tee build/crossings.log
+
+# A long stream at tt with the bias lines and two gate levels probed, outside CI. The tone's
+# third harmonic lies in the band. The log is kept in build/stream-residual.log.
+STREAM_SAMPLES ?= 512
+STREAM_CYCLES ?= 7
+stream-residual: rtl layout
+	$(PYTHON) -m virel.stimulus --samples $(STREAM_SAMPLES) --cycles $(STREAM_CYCLES) --out build/stream_residual
+	signoff sim benches/stream.toml stream_residual --corner tt -j 1 --out build/signoff/stream_residual 2>&1 \
+	  | tee build/stream-residual.log
