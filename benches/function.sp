@@ -14,10 +14,12 @@ RCALVOTES cal_votes 0 1k
 
 * KLU and a 1 ns step limit cut the run time about fourfold against a
 * 50 ps limit, for less than 1 uV at the settled outputs. The bridges of the
-* co-simulation would otherwise force trtol down to 1.
+* co-simulation would otherwise force trtol down to 1. At trtol 7 the period
+* averages carried 0.0019 LSB rms of step-control noise at ss_cold, which 3
+* brings to 0.0005 LSB for about half as much time again.
 .option klu
 .control
-set xtrtol=7
+set xtrtol=3
 save v(outp) v(outn) i(vdda) i(vddd) v(vdda)
 tran 1n $&stream_stop 0 1n
 let supply_v = v(vdda)[0]

@@ -15,7 +15,7 @@ RCALVOTES cal_votes 0 1k
 * same solver settings as the function bench
 .option klu
 .control
-set xtrtol=7
+set xtrtol=3
 save v(outp) v(outn) v(xcore.vbn) v(xcore.vbc) v(ibias) v(xcore.xdriver.xd0.level) v(xcore.xdriver.xd16.level)
 tran 1n $&stream_stop 0 1n
 wrdata stream_residual.dat v(outp) v(outn) v(xcore.vbn) v(xcore.vbc) v(ibias) v(xcore.xdriver.xd0.level) v(xcore.xdriver.xd16.level)

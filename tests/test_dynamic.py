@@ -192,14 +192,14 @@ def stream_run(q_lsb, level_q_lsb=0.0, gain=LSB, offset=0.1, curvature=0.0, firs
     return waveform(levels, STREAM_SWITCHES, gain * (q_lsb + level_q_lsb * previous), first)
 
 
-def fit_stream(time, values, edges, recorded=slice(FIRST_RECORDED, None), noise=None):
+def fit_stream(time, values, edges, recorded=slice(FIRST_RECORDED, None), noise=None, level=True):
     averages = dynamic.period_averages(time, values, edges)
     if noise is not None:
         averages = averages + noise
     settled = np.interp(edges[:-1] + 9.5e-9, time, values)
     index = np.arange(STREAM_CODES.size)[recorded]
     return dynamic.stream_fit(averages[index], settled[index], settled[index - 1], STREAM_CODES[index],
-                              STREAM_CODES[index - 1], STREAM_SWITCHES[index])
+                              STREAM_CODES[index - 1], STREAM_SWITCHES[index], level)
 
 
 @pytest.mark.parametrize("q, level_q", [(0.0019, 0.0), (-0.0019, 0.0), (0.0002, -9e-5), (-0.0002, 9e-5)])
@@ -210,6 +210,15 @@ def test_stream_fit_known_term_level_and_isi(q, level_q):
     assert fit["isi"] == pytest.approx(ISI, abs=1e-4)
     assert fit["gain"] == pytest.approx(LSB, rel=1e-4)
     assert fit["residual_lsb"] < 1e-4
+
+
+def test_stream_fit_without_the_level_term_leaves_a_third_harmonic():
+    time, values, edges = stream_run(0.0, -9e-5)
+    plain = fit_stream(time, values, edges, level=False)
+    full = fit_stream(time, values, edges)
+    print(f"residual {plain['residual_lsb']:.3g} LSB without the level term, {full['residual_lsb']:.3g} with it")
+    assert plain["level_q_lsb"] == 0.0 and plain["residual_lsb"] > 5e-4 > 1e-4 > full["residual_lsb"]
+    assert dynamic.band_share(plain["residuals"], 8) > 0.3
 
 
 def test_stream_fit_without_a_term_reads_zero():

@@ -142,7 +142,7 @@ def read_stream(path):
     return np.array(codes), np.array(selects)
 
 
-def stream_fit(averages, settled, previous_settled, codes, previous, switches):
+def stream_fit(averages, settled, previous_settled, codes, previous, switches, level=True):
     """Least-squares fit of the period averages against a constant, the settled output of the period
     and of the one before, the number of units that switch, and that number times the previous code's
     distance from mid-scale.
@@ -152,7 +152,8 @@ def stream_fit(averages, settled, previous_settled, codes, previous, switches):
     slope of the fit in volts a code, and q is the switching coefficient over that gain, in LSB a
     switching unit, with its standard error. level_q is the change of q with the output level that the
     units switch from, in LSB a switching unit for each LSB above mid-scale. isi is the previous
-    period's share of the gain, and residuals what the fit leaves, in LSB."""
+    period's share of the gain, and residuals what the fit leaves, in LSB. Without level, the fit leaves
+    the level term out and level_q is zero."""
     columns = [np.asarray(values, dtype=float) for values in (averages, settled, previous_settled, codes, previous,
                                                               switches)]
     if any(values.ndim != 1 or values.shape != columns[0].shape for values in columns):
@@ -162,7 +163,7 @@ def stream_fit(averages, settled, previous_settled, codes, previous, switches):
         raise MeasureError("a stream value is not finite")
     averages, settled, previous_settled, codes, previous, switches = columns
     matrix = np.column_stack([np.ones_like(averages), settled, previous_settled, switches,
-                              switches * (previous - HALF)])
+                              switches * (previous - HALF)][:5 if level else 4])
     if averages.size < 2 * matrix.shape[1]:
         raise MeasureError(f"{averages.size} periods are too few to fit {matrix.shape[1]} terms")
     if np.ptp(codes) == 0:
@@ -176,7 +177,7 @@ def stream_fit(averages, settled, previous_settled, codes, previous, switches):
     coefficients, _, rank, _ = np.linalg.lstsq(matrix, averages, rcond=None)
     if rank < matrix.shape[1]:
         raise MeasureError("the stream does not separate the settled output, switching and level")
-    terms = dict(zip(STREAM_COLUMNS, coefficients))
+    terms = {"level": 0.0, **dict(zip(STREAM_COLUMNS, coefficients))}
     weight = terms["settled"] + terms["previous"]
     gain = weight * slope
     if not gain > 0:
@@ -187,7 +188,7 @@ def stream_fit(averages, settled, previous_settled, codes, previous, switches):
     variance = np.sum(residual ** 2) / (averages.size - matrix.shape[1])
     covariance = variance * np.linalg.inv(matrix.T @ matrix)
     q = terms["switches"] / gain
-    gradient = np.array([0.0, -q / weight, -q / weight, 1 / gain, 0.0])
+    gradient = np.array([0.0, -q / weight, -q / weight, 1 / gain, 0.0])[:matrix.shape[1]]
     return {"q_lsb": float(q), "q_se_lsb": float(np.sqrt(gradient @ covariance @ gradient)),
             "level_q_lsb": float(terms["level"] / gain), "gain": float(gain), "isi": float(terms["previous"] / weight),
             "residual_lsb": float(np.sqrt(np.mean(residual ** 2)) / gain), "residuals": residual / gain}

@@ -61,6 +61,13 @@ def comparator(folder):
     return {"trim_error_na": _worst_of(folder, [f"threshold_error_na_{code}" for code in range(8)], "max")}
 
 
+def _settled(time, differential, recorded):
+    """Settled samples of each recorded period and of the period before it."""
+    edges = (stimulus.FIRST_EDGE_NS + np.append(recorded[0] - 1, recorded) * stimulus.PERIOD_NS) * 1e-9
+    values = measure.sample_at(time, differential, edges + SAMPLE_AT_NS * 1e-9)
+    return values[1:], values[:-1]
+
+
 def _stream(time, differential, codes, selects):
     """Fit of the period averages of a stream run over its recorded samples, with the settled samples
     of each recorded period and the one before it."""
@@ -72,12 +79,11 @@ def _stream(time, differential, codes, selects):
         raise measure.MeasureError(f"a period holds only {points.min()} saved points, fewer than "
                                    f"{MIN_PERIOD_POINTS}, so its average is not resolved")
     averages = dynamic.period_averages(time, differential, bounds)
-    settled = measure.sample_at(time, differential, np.append(edges[0] - stimulus.PERIOD_NS * 1e-9, edges)
-                                + SAMPLE_AT_NS * 1e-9)
+    settled, previous_settled = _settled(time, differential, recorded)
     switches = dynamic.switch_counts(selects)[recorded - 1]
-    fit = dynamic.stream_fit(averages, settled[1:], settled[:-1], codes[recorded], codes[recorded - 1], switches)
+    fit = dynamic.stream_fit(averages, settled, previous_settled, codes[recorded], codes[recorded - 1], switches)
     fit["band_share"] = dynamic.band_share(fit["residuals"], model.OSR)
-    return recorded, edges, bounds, settled[1:], averages, points, fit
+    return recorded, edges, bounds, settled, averages, points, fit
 
 
 def _stream_figures(fit):
@@ -110,10 +116,12 @@ def stream_residual(folder):
     figures = _stream_figures(fit)
     figures["stream_samples"] = recorded.size
 
-    # Put the level term back into the residual
-    switches = dynamic.switch_counts(selects)[recorded - 1].astype(float)
+    # Refit without the level term
+    recorded_settled, previous_settled = _settled(time, outn - outp, recorded)
+    switches = dynamic.switch_counts(selects)[recorded - 1]
     level = switches * (codes[recorded - 1] - dynamic.HALF)
-    plain = fit["residuals"] + fit["level_q_lsb"] * (level - level.mean())
+    plain = dynamic.stream_fit(averages, recorded_settled, previous_settled, codes[recorded], codes[recorded - 1],
+                               switches, level=False)["residuals"]
     figures["plain_residual_lsb"] = float(np.sqrt(np.mean(plain ** 2)))
     figures["plain_residual_band"] = dynamic.band_share(plain, model.OSR)
     figures["level_correlation"] = float(np.corrcoef(plain, level)[0, 1])
