@@ -196,7 +196,7 @@ def stream_fit(averages, settled, previous_settled, codes, previous, switches, l
 
 def band_share(values, osr):
     """Share of the power of values, about their mean and under a Hann window, that lies in the band of
-    oversampling ratio osr, the lowest 1/(2·osr) of the spectrum."""
+    oversampling ratio osr, up to 1/(2·osr) of the sample rate."""
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or not np.all(np.isfinite(values)):
         raise MeasureError("the record is not a finite vector")
@@ -204,7 +204,7 @@ def band_share(values, osr):
         raise MeasureError(f"an oversampling ratio of {osr!r} has no band")
     edge = int(values.size // (2 * osr))
     if edge < 2:
-        raise MeasureError(f"{values.size} values are too few to resolve a band of 1/{2 * osr} of the spectrum")
+        raise MeasureError(f"{values.size} values are too few to resolve a band of 1/{2 * osr} of the sample rate")
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(values.size) / values.size)
     power = np.abs(np.fft.rfft((values - values.mean()) * window)) ** 2
     total = power[1:].sum()
