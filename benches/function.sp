@@ -15,8 +15,8 @@ RCALVOTES cal_votes 0 1k
 * KLU and a 1 ns step limit cut the run time about fourfold against a
 * 50 ps limit, for less than 1 uV at the settled outputs. The bridges of the
 * co-simulation would otherwise force trtol down to 1. At trtol 7 the period
-* averages carried 0.0019 LSB rms of step-control noise at ss_cold, which 3
-* brings to 0.0005 LSB for about half as much time again.
+* averages carried 0.0019 LSB rms of step-control noise at ss_cold, and trtol 3
+* brings it to 0.0005 LSB.
 .option klu
 .control
 set xtrtol=3

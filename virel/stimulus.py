@@ -6,7 +6,7 @@ from pathlib import Path
 from . import model
 
 WARMUP = 8
-SAMPLES = 64
+SAMPLES = 48
 CYCLES = 1
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 20.0
