@@ -254,4 +254,4 @@ Attempts that did not work (``signoff sim``, extracted array, unless stated):
 - A level capacitor of 98 fF with L 2 gave settling of 3.97 ns at ss_cold, 3.42 ns at tt, 3.07 ns at ff_hot and 4.80 ns at the crossing, and 72 fF gave 3.68 and 4.52 ns at ss_cold and the crossing. At the crossing the switches are near triode, so the output follows the level's recovery. With 50 fF the gp and gn crossing at ss_cold is 1.43 V against 1.45 V, and gp or gn is back 0.11 ns before ``gc`` falls against 0.13 ns (``driver`` bench).
 - Without the cascode, the edges of about half the units moved ``level_bias`` by 5.2 mV peak to peak in the ``driver`` bench at tt, and the level of a unit that did not switch by 3.2 mV, because each sink's drain follows its level's dip and couples into the shared gate line. A cascode of W 6 with 0.85 pF on its gate line still moved that line by 5 mV. With W 2 and 3.4 pF, the lines move by 0.19 mV (``level_bias``) and 0.54 mV (``level_cascode``). The level of the unit that does not switch still moves by 1.9 mV peak to peak, and that path was not traced.
 
-**CPU time of the calibration run.** One calibration run at tt took 943 and 936 CPU-seconds of transient analysis before the change (``signoff sim`` of the ``calibration`` bench, two samples at once) and 862 and 813 CPU-seconds after it (sink of W 45), with the same 104,000 to 105,000 Newton iterations and 26,500 time points. Both figures are over the 600 s of the Virel architecture (Budgets, CI time). The run's time points are set by the clock: in a cycle of the trim, each clock edge costs about 15 time points, because every breakpoint of the clock source cuts the step to a few ps and ngspice doubles it back to 2 ns. On a 2.3 us part of the run with both circuits at once, the new network saved 4% of the time at the same iteration count. Gear integration took 25% more time points, clock edges of 0.3 ns in place of 0.1 ns saved 2%, and ``xtrtol`` of 14 in place of 7 saved 10% of the time points and 6% of the iterations, which was not taken because it loosens the truncation error that the trim's readings rest on.
+**CPU time of the calibration run.** One calibration run at tt took 943 and 936 CPU-seconds of transient analysis before the change (``signoff sim`` of the ``calibration`` bench, two samples at once) and 865 and 867 CPU-seconds after it, on the same machine, where the entry error was 0.369% at worst (0.421% before) and every code was used, with the same 104,000 to 105,000 Newton iterations and 26,500 time points. Both figures are over the 600 s of the Virel architecture (Budgets, CI time). The run's time points are set by the clock: in a cycle of the trim, each clock edge costs about 15 time points, because every breakpoint of the clock source cuts the step to a few ps and ngspice doubles it back to 2 ns. On a 2.3 us part of the run with both circuits at once, the new network saved 4% of the time at the same iteration count. Gear integration took 25% more time points, clock edges of 0.3 ns in place of 0.1 ns saved 2%, and ``xtrtol`` of 14 in place of 7 saved 10% of the time points and 6% of the iterations, which was not taken because it loosens the truncation error that the trim's readings rest on.
