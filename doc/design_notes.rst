@@ -241,7 +241,7 @@ The table gives the level and its cost at each corner (``signoff sim``, schemati
      - 2.473 after
      - 2.44 before, 4.30 after
 
-Power at ff_hot is 1.47 times the tt figure, against 2.26 before. Each driver's level draws about 4 uA at tt and 15 uA at ff_hot, against 6 and 44 uA before. The cost is settling at the fast corners, because the level now recovers through its resistor alone, while the diode clamp of the first network recovered faster where it drew most current. The switches' margin at the crossing with ``vddd`` 20 mV high is 62.3 to 73.2 mV on three samples, and M1 keeps 73.8 mV at ss_cold. The ss_cold and ff_hot settling and the ss_cold power were run with a sink of W 45, which drew 12% more current than the final W 40 and left the level at ss_cold within 0.2 mV of vdda either way.
+Power at ff_hot is 1.47 times the tt figure, against 2.26 before. Each driver's level draws about 4 uA at tt and 15 uA at ff_hot, against 6 and 44 uA before. The cost is settling at the fast corners, because the level now recovers through its resistor alone, while the diode clamp of the first network recovered faster where it drew most current. The switches' margin at the crossing with ``vddd`` 20 mV high is 62.3 to 73.2 mV on three samples, and M1 keeps 73.8 mV at ss_cold. The ss_cold power was run with a sink of W 45, which draws 12% more current than the final W 40 and leaves the level at ss_cold within 0.2 mV of vdda either way.
 
 At the crossing the function stream's fitted switching term is -0.000310 LSB against the bound of 0.0002 LSB (-0.000198 before), while it is -0.000174 LSB at ff_hot and -0.000027 LSB at tt. The switches are nearest triode there, so the slower recovery of the level after each edge reaches the output. This is open.
 
