@@ -155,7 +155,7 @@ XARR vdda 0 vbn vbc outp outn cal ref gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp
 + gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 gn19 gn20 gn21 gn22
 + gn23 gn24 gn25 gn26 gn27 gn28 gn29 gn30 gn31 glo glo glo glo glo glo glo glo glo glo glo glo glo
 + glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo ghi glo unit_array
-XBIAS vdda 0 ibias vbn vbc itrim ipre ilevel bias_mirror
+XBIAS vdda 0 ibias vbn vbc itrim ipre pgate bias_mirror
 XLOAD vdda 0 outp outn output_load
 
 * trim DAC and preamplifier as outside calibration, with their sense loads on cal and ref

@@ -32,7 +32,7 @@ XARR vdda 0 vbn vbc outp outn cal ref
 + glo glo ghi unit_array
 
 * bias the array, the trim DAC and the preamplifier
-XBIAS vdda 0 ibias vbn vbc itrim ipre ilevel bias_mirror
+XBIAS vdda 0 ibias vbn vbc itrim ipre pgate bias_mirror
 XLOAD vdda 0 outp outn output_load
 
 * load the output pins

@@ -13,7 +13,7 @@ RDDD vddd_pin vddd 0.2
 VBIAS vbias 0 {vdd}
 IBIAS vbias ibias 20u
 RIBIAS vbias ibias 100Meg
-XBIAS vbias 0 ibias vbn vbc itrim ipre ilevel bias_mirror
+XBIAS vbias 0 ibias vbn vbc itrim ipre pgate bias_mirror
 VTRIM itrim 0 0.6
 VPRE ipre 0 0.6
 
@@ -126,7 +126,7 @@ XDRV vdda vddd 0 clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13
 + gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 gn19 gn20 gn21 gn22
 + gn23 gn24 gn25 gn26 gn27 gn28 gn29 gn30 gn31 gc0 gc1 gc2 gc3 gc4 gc5 gc6 gc7 gc8 gc9 gc10 gc11
 + gc12 gc13 gc14 gc15 gc16 gc17 gc18 gc19 gc20 gc21 gc22 gc23 gc24 gc25 gc26 gc27 gc28 gc29 gc30
-+ gc31 gpr gnr gcr ilevel switch_driver
++ gc31 gpr gnr gcr pgate switch_driver
 
 * the unit array's switches on 20 uA common nodes, a sink standing in for the cascode
 XSP0 outp gp0 com0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

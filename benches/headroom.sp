@@ -25,14 +25,14 @@ CIBIAS ibias 0 1p
 VDH dh 0 0
 VCH ch 0 {vdd+vddd_offset}
 XDH vdda vddd 0 ch ch dh 0 glo ghi gch level_bias level_cascode unit_driver
-XLEVEL vdda 0 ilevel level_bias level_cascode gate_level_bias
+XLEVEL vdda 0 pgate level_bias level_cascode gate_level_bias
 
 XARR vdda 0 vbn vbc outp outn cal ref ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi
 + ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi ghi glo glo glo glo glo glo glo
 + glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo
 + glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo glo
 + glo glo glo glo glo glo glo glo glo glo ghi glo unit_array
-XBIAS vdda 0 ibias vbn vbc itrim ipre ilevel bias_mirror
+XBIAS vdda 0 ibias vbn vbc itrim ipre pgate bias_mirror
 XLOAD vdda 0 outp outn output_load
 
 * trim DAC and preamplifier as outside calibration, with their sense loads on cal and ref

@@ -130,7 +130,7 @@ The Virel architecture was reviewed against the Virel specification before desig
    * - R24
      - On sixteen mismatch draws at tt the switching term ran from -0.000246 to +0.000144 LSB (sigma 0.000127), and one draw missed the 0.0002 bound. Removing the mismatch of the 66 output switches alone took CI's tt sample 2 from 0.000221 to 0.000020 LSB: each unit turns onto its switch of higher threshold late and off it early, and the array's term is the mean of 32 random terms.
      - serious
-     - XXR24FIX
+     - Not met yet. A series source of 10 mV in every ``gp`` line showed that the term is the charge of ``com`` (about 18 fF), whose level differs between the two states of a unit by 0.86 of the pair's threshold difference and passes through the switch that turns on in either direction. The slope at the crossing does not enter (pull-downs twice as strong left the sensitivity at 3.88e-5 against 3.85e-5 LSB a mV). A larger pair lowers the spread, but SP and M2 share about 110 mV at the hot, low-supply crossing, and W 2, L 1, drawn and extracted, gave 4.17 ns of settling at ss_cold and 8.59 ns at the crossing. The switches are unchanged, and the remedies left are room at the crossing and less capacitance on ``com`` (design notes, Switch pair and gate drive for the mismatch term).
      - ``transition_error`` on every CI sample, and ``make dynamic-seeds``, which runs the ``model`` bench on sixteen draws of seed 7 at tt and at ss_cold and prints the range and sigma of the term with the 95% upper bound of the sigma and the worst ``sndr``. The README records it before and after the change.
    * - R25
      - CI took 35 to 36.5 minutes against the 30 it aims at. The array configuration ran before the macro's and spent about 12 minutes on a 32-point DC sweep of the resistive extraction for ``unit_profile``.
@@ -140,8 +140,8 @@ The Virel architecture was reviewed against the Virel specification before desig
    * - R26
      - Each driver's gate level was a resistor into three LVT diodes, whose current grows as thresholds fall: the 33 networks drew 0.35 mW at tt and 3.05 mW at ff_hot, where the macro drew 4.52 mW.
      - moderate
-     - XXR26FIX
-     - XXR26TEST
+     - Each driver's level is a res_high_po carrying a copy of one shared bias branch's current, four stacked LVT diodes fed through a weak-inversion PMOS copy of a 2 uA mirror output, so the drop still follows the threshold while the current is capped. A cascode under each driver's sink keeps its edges off the shared lines. The branch has no loop and is started by the bias mirror.
+     - The ``function`` bench prints supply power at every corner, and the project's row ``power_corners`` holds it at 3.0 mW, 1.5 times the tt figure of the first gate levels (2.83 mW at ff_hot against 1.93 mW at tt in ``signoff sim``, nominal devices).
    * - R27
      - The datasheet's spectrum showed the best sample (tt sample 1, 79.1 dB) while the row's worst was 72.65 dB at ss_cold.
      - moderate
@@ -150,8 +150,8 @@ The Virel architecture was reviewed against the Virel specification before desig
    * - R28
      - The period averages of the function stream left 0.0018 LSB rms at tt and 0.0035 at the hot, low-supply crossing that code, linear ISI and the switch count did not explain, and the fit of the switching term on 64 samples had a standard error of 0.00005 to 0.00013 LSB.
      - moderate
-     - XXR28FIX
-     - XXR28TEST
+     - The cause is named: the switching term changes with the output level that a unit switches from (-7.8e-5 LSB a switching unit for each LSB above mid-scale at tt), because the switch whose drain sits higher has the lower threshold. Holding ``vbn``, ``vbc``, ``ibias`` and the gate levels stiff left the residual as it was, and holding ``outp`` and ``outn`` removed it. The fit now takes the settled samples in place of the codes, so the static bow no longer reads as switching, and it carries the level term. The model does not carry the level term yet, because with it ``sndr`` would fall to 69.9 dB at ff_hot on nominal devices, and the remedy lies in the switches. The stream is 48 samples at trtol 3.
+     - The ``function`` bench prints ``stream_q_se_lsb`` (at most 0.000035 LSB at its four corners), ``stream_level_q_lsb``, ``stream_residual_lsb`` and ``stream_residual_band``, and ``make stream-residual`` runs 512 samples at tt with the bias lines and two gate levels probed. The level term stands in ``signoff/pending`` as ``stream_level_term``.
    * - R29
      - A staggered driver row would give the far row's ``gp`` and ``gn`` lines different loads, a term of about 0.00017 LSB for each 1% with the same sign on every far-row unit.
      - serious
@@ -165,7 +165,7 @@ The Virel architecture was reviewed against the Virel specification before desig
    * - R31
      - The CPU budget had no remedy for the calibration run (14.4 to 15.2 CPU-minutes against 10), and drawn blocks will add their extraction to every bench.
      - serious
-     - XXR31FIX
+     - The capped gate level saved about 8% of a calibration run (865 and 867 CPU-seconds at tt against 943 and 936). Each clock edge of the trim costs about 15 time points, so the clock, not the network, sets the run's cost. The array's profile now costs one operating point.
      - The README's CPU ledger, and ``calibration_cpu_time`` and ``ci_cpu_time`` in ``signoff/pending`` while they are over budget.
    * - R32
      - The sigma budget named no corner and no sampling error. Sixteen draws fix a sigma to about ±18%, and the slope at the crossing is least at ss_cold, where CI's worst ``sndr`` fell.

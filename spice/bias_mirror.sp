@@ -1,6 +1,6 @@
 * Bias mirror
 
-.subckt bias_mirror vdda vss ibias vbn vbc itrim ipre ilevel
+.subckt bias_mirror vdda vss ibias vbn vbc itrim ipre pgate
 * Reference diode, one unit with its cascode. Rs is split as in the unit, so
 * the extra heads keep the mirror ratio over temperature.
 XRSB0 bsrc bres1 vss sky130_fd_pr__res_high_po w=1.41 l=15.4
@@ -66,9 +66,6 @@ XMPP7 ipre pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1
 XMPP8 ipre pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPP9 ipre pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* feed of the drivers' gate-level bias, 2 uA
-XMPL ilevel pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * The trim feeder runs at the unit's current density and src voltage, so itrim
 * tracks the unit at 6% of its current. Its four quarters in series and 16.45 Rs
 * were trimmed to 1.20 uA at tt.
@@ -129,5 +126,4 @@ CWPGATE pgate vss 20f
 CWTGATE tgate vss 20f
 CWITRIM itrim vss 50f
 CWIPRE ipre vss 50f
-CWILEVEL ilevel vss 50f
 .ends bias_mirror

@@ -65,7 +65,12 @@ CWC gc vss 10f
 .ends unit_driver
 
 * Bias of the drivers' gate levels
-.subckt gate_level_bias vdda vss ilevel level_bias level_cascode
+.subckt gate_level_bias vdda vss pgate level_bias level_cascode
+* Feed, 2 uA from the bias mirror's PMOS gate line. The copy sits here and not
+* in the mirror, so that the mirror and the unit array keep their devices and,
+* with them, their mismatch draws of each sample.
+XMPL ilevel pgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * Cap. The feed is copied onto a wide PMOS in weak inversion, which leaves
 * saturation within a few tens of mV, so the branch below runs uncapped at tt
 * and ss_cold and at about 2 uA wherever the thresholds are low.
@@ -88,6 +93,9 @@ XMB4 level_bias level_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1
 * Decoupling of the cascode line, about 3.4 pF. With 0.85 pF and cascodes of
 * W 6, the edges of half the units moved this line by 5 mV.
 XCCASC vss level_cascode vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* estimated wire load of the gate line from the bias mirror
+CWPGATE pgate vss 50f
 .ends gate_level_bias
 
 .subckt switch_driver vdda vddd vss clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
@@ -98,7 +106,7 @@ XCCASC vss level_cascode vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 a
 + gp30 gp31 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18
 + gn19 gn20 gn21 gn22 gn23 gn24 gn25 gn26 gn27 gn28 gn29 gn30 gn31 gc0 gc1 gc2 gc3 gc4 gc5 gc6 gc7
 + gc8 gc9 gc10 gc11 gc12 gc13 gc14 gc15 gc16 gc17 gc18 gc19 gc20 gc21 gc22 gc23 gc24 gc25 gc26 gc27
-+ gc28 gc29 gc30 gc31 gpr gnr gcr ilevel
++ gc28 gc29 gc30 gc31 gpr gnr gcr pgate
 
 * Clock gate. The enable latch is open while clk is low and the NAND takes the
 * pin clock itself, so clk_en may change from 50 ps after a rising edge.
@@ -130,7 +138,7 @@ CWLINE clk_line vss 60f
 CWLINEN clk_n_line vss 60f
 
 * gate-level bias
-XLEVEL vdda vss ilevel level_bias level_cascode gate_level_bias
+XLEVEL vdda vss pgate level_bias level_cascode gate_level_bias
 
 * unit drivers
 XD0 vdda vddd vss clk_line clk_n_line d0 uut0 gp0 gn0 gc0 level_bias level_cascode unit_driver

@@ -7,7 +7,7 @@
 + cmp_out outp outn
 
 * bias and unit array
-XBIAS vdda vss ibias vbn vbc itrim ipre ilevel bias_mirror
+XBIAS vdda vss ibias vbn vbc itrim ipre pgate bias_mirror
 XARRAY vdda vss vbn vbc outp outn cal ref gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12
 + gp13 gp14 gp15 gp16 gp17 gp18 gp19 gp20 gp21 gp22 gp23 gp24 gp25 gp26 gp27 gp28 gp29 gp30 gp31
 + gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 gn19 gn20
@@ -25,7 +25,7 @@ XDRIVER vdda vddd vss clk clk_en cal_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d1
 + gp29 gp30 gp31 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17
 + gn18 gn19 gn20 gn21 gn22 gn23 gn24 gn25 gn26 gn27 gn28 gn29 gn30 gn31 gc0 gc1 gc2 gc3 gc4 gc5
 + gc6 gc7 gc8 gc9 gc10 gc11 gc12 gc13 gc14 gc15 gc16 gc17 gc18 gc19 gc20 gc21 gc22 gc23 gc24
-+ gc25 gc26 gc27 gc28 gc29 gc30 gc31 gpr gnr gcr ilevel switch_driver
++ gc25 gc26 gc27 gc28 gc29 gc30 gc31 gpr gnr gcr pgate switch_driver
 
 * trim and comparison
 XTRIM vdda vss itrim cal_en t0 t1 t2 cal ref trim_dac

@@ -79,7 +79,7 @@ def array_fragment(drive):
     lines += [
         f"XARR vdda 0 vbn vbc outp_a outn_a cal_a ref_a {_bus('gp')} {_bus('gn')} "
         + " ".join(["glo"] * UNITS) + " glo glo ghi unit_array",
-        "XBIAS vdda 0 ibias vbn vbc itrim ipre ilevel bias_mirror",
+        "XBIAS vdda 0 ibias vbn vbc itrim ipre pgate bias_mirror",
         "XLOAD vdda 0 outp outn output_load",
         "VIP outp outp_a 0",
         "VIN outn outn_a 0",
@@ -132,7 +132,7 @@ def sense_thresholds(reference, name="sense"):
         "VDDA vdda 0 {vdd}",
         "IBIAS vdda ibias 20u",
         "RIBIAS vdda ibias 10Meg",
-        "XBIAS vdda 0 ibias vbn vbc itrim ipre ilevel bias_mirror",
+        "XBIAS vdda 0 ibias vbn vbc itrim ipre pgate bias_mirror",
         "VCALEN cal_en_src 0 {vdd}",
         "RCALEN cal_en_src cal_en 200",
     ]
@@ -181,7 +181,7 @@ RIBIAS vdda ibias 10Meg
 RGHI vdda ghi 200
 RGLO glo 0 200
 XARR vdda 0 vbn vbc outp outn cal ref {gates} glo glo ghi unit_array
-XBIAS vdda 0 ibias vbn vbc itrim ipre ilevel bias_mirror
+XBIAS vdda 0 ibias vbn vbc itrim ipre pgate bias_mirror
 XLOAD vdda 0 outp outn output_load
 CLOADP outp 0 0.3p
 CLOADN outn 0 0.3p
