@@ -209,3 +209,133 @@ Sequencer flow
 **Slow and hung sweeps on the extracted array.** A sweep that jumps from one unit to the next fell back to gmin stepping at many points, one stressed deck at ss_cold hung past its 600 s limit, and the fault runs fell back to transient operating points. The sweeps now fade each unit in over 20 points of 0.05, stop half a step past the last point and check the point count, and a 1 TOhm shunt from every node (``rshunt``) moves each unit by about 1 nA and halves the run. With the shunt, a source on a misspelled net no longer stops ngspice, so the bench rejects a source gain outside 0.5 to 1 and a stressed unit more than 0.1% from its target.
 
 **CI over its CPU budget.** With the model, the INL bench and the flow added, the first whole run took 139.9 CPU-minutes against 120. The array configuration's copy of the ten unit_sigma runs, which were the same runs as those of the models configuration, was dropped. The array_dc sweep got KLU and a 1 TOhm shunt, which cut a run from 30 to 20 CPU-seconds and moved each drop by about 1 uV alike. Four simulations at once in place of eight gave 134.1 CPU-minutes for about ten minutes less work, so contention was not the cause and eight are run again. Settling's step limit went from 20 to 50 ps, which moved its figures by 3 ps at most and cut a run from 160 to 92 CPU-seconds at tt. The last whole run took 134.6 CPU-minutes, so CI is still over its budget, and the calibration bench's six runs are most of it.
+
+Switch pair and gate drive for the mismatch term
+------------------------------------------------
+
+The task was to size SP and SN and the slope of ``gp - gn`` at the crossing so that the sigma of the switching term ``q`` over mismatch meets 0.000065 LSB at the worse of tt and ss_cold (0.000045 measured on sixteen draws). No size and no drive met it while holding the rows, and the switches and the driver are unchanged. The runs used a scratch copy of the model bench's core transient deck, rerun by hand with a replaced driver, a replaced array netlist or series sources on the gate lines.
+
+**Method.** A DC source of 10 mV in series with every ``gp`` line between driver and array stands for SP's threshold 10 mV lower in every unit, so the change of ``q`` against the same run without it is the sensitivity S of one unit's ``q_i`` to its pair's threshold difference, and the array's sigma is S times the pair's sigma over the square root of 32. Each figure below is one nominal core transient of the model bench (seed 1, 132 ns, extracted array, schematic driver) against the one without the sources, 2 to 2.5 CPU-minutes each. Switch sizes other than the drawn one were first tried by rewriting the switch devices of the extracted netlist, one device a finger as Magic writes them. The kit draws the threshold of nfet_01v8 with a sigma of 3.356 mV / sqrt(W L) times three small-device factors, 9.46 mV for W 2, L 0.18 (a 200-device Monte Carlo on a source follower gave 7.18 mV at the source, which is 9.3 mV over the body factor), so the pair differs by 13.4 mV sigma.
+
+**The slope of the gate drive does not set the term.** At tt S is 3.85e-5 LSB a mV on the committed circuit (4.40e-5 at ss_cold), which predicts a sigma of 0.000091 at tt and 0.000104 at ss_cold. Doubling the gp and gn pull-downs (XM21, XM24 from W 0.42 to 0.84) raised the slope of ``gp - gn`` at the crossing from 11.7 to 18.6 V/ns and lowered the crossing from 1.43 to 1.32 V, and S stayed at 3.88e-5. With 0.085 ps of crossing shift a mV at 11.7 V/ns, the crossing would give only about 0.9e-5 LSB a mV in any case.
+
+**What sets it: the charge of com, carried by the switch that turns on.** Each switch of a unit holds ``com`` at its own gate level less its own Vgs, so the two states of a unit leave ``com`` 0.86 of the pair's threshold difference apart (8.6 mV for the 10 mV source, the rest is the body effect). Every switching edge moves that difference of charge on ``com``, and it always passes through the switch that turns on: up through SP from ``outp`` when the unit turns to ``outp``, and out of SN's current when it turns back, so both directions err the same way. Zero-volt sources in unit 0's drains showed it: with the 10 mV source, SP carried 169 aC more in each period after a turn to ``outp`` and SN 163 aC less in each period after a turn to ``outn``, the switch that turned off carried the same charge as without the source (under 1.1 aC), and static periods differed by 5.5 aC. Adding 10 fF to every ``com`` raised S by 2.14e-5, exactly 0.86 x 10 fF x 1 mV / (2 x 20 uA x 10 ns), while 10 fF on every ``mid`` raised it by 0.1e-5 (M2's gain hides ``mid``). So ``q_i`` = 0.86 C dVt / (2 I T) with an effective C of about 18 fF: removing the ``com`` wiring from the extracted netlist took 1.9 fF of it, M2's junctions on ``com`` 1.6 fF and the switches' source junctions 1.9 fF; the rest is the gate and overlap capacitance of M2 and the switches. The gate slope, edge shape and crossing level do not enter.
+
+**The switch area is a lever, but the hot, low-supply crossing forbids it.** S rises only slowly with the switch, while the pair's sigma falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SP, SN (and SC)
+     - S at tt, ss_cold (1e-5 LSB/mV)
+     - pair sigma (mV)
+     - predicted sigma of q at tt, ss_cold
+   * - W 2, L 0.18 (committed)
+     - 3.85, 4.40
+     - 13.4
+     - 0.000091, 0.000104
+   * - W 2, L 0.5
+     - 4.03
+     - 6.1
+     - 0.000043
+   * - 2 x W 2, L 0.36
+     - 4.75
+     - 5.4
+     - 0.000045
+   * - 2 x W 2, L 0.5
+     - 4.79
+     - 4.3
+     - 0.000036
+   * - 2 x W 2, L 1
+     - 4.87, 5.34
+     - 2.8
+     - 0.000024, 0.000026
+   * - W 2, L 1, drawn, with the shield below
+     - 4.32, 5.03
+     - 4.0
+     - 0.000030, 0.000035
+
+W 2, L 1 was drawn (``SWITCH_L`` 1.0 in ``layout/unit_array.py``, DRC and LVS clean) and run on its extraction: ``outp`` 120 fF at tt (2 x W 2, L 1 read 172.5 fF, over the 160 fF budget, because each on switch feeds its larger ``com`` to its drain), the driver's delay 0.43 ns at ss_cold, settling 3.51 ns at tt (2.74 before), 4.17 ns at ss_cold (3.25) and 8.59 ns at hot_low_supply_ff (2.44), and power 2.032 mW at tt against 2.005 mW on the committed circuit. At the crossing with ``vddd`` 20 mV high (headroom bench, schematic, nominal) SP kept 7.5 mV and M2 -51.5 mV, against 74.3 and 37.3 mV: the long switch's Vdsat is 0.30 V, so ``com`` low enough for SP leaves M2 in triode, and settling there overshoots by 24 mV and decays with 1.8 ns. The same bench over the sizes (SP then M2 margin at the crossing; SP margin at ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - SP, SN
+     - crossing, SP and M2 (mV)
+     - ss_cold, M2 and SP (mV)
+   * - W 2, L 0.18 (committed)
+     - 74.3, 37.3
+     - 96.9, 200.9
+   * - W 2, L 0.2
+     - 70.7, 31.3
+     - 96.0, 195.6
+   * - W 2, L 0.25
+     - 70.9, 11.3
+     - 96.5, 185.5
+   * - W 2, L 0.3
+     - 54.0, 13.9
+     - 100.4, 172.4
+   * - 2 x W 1.25, L 0.18
+     - 62.5, 52.8
+     - 98.7, 204.7
+   * - 2 x W 1.5, L 0.18
+     - 58.6, 62.8
+     - 112.4, 196.0
+   * - 2 x W 1.5, L 0.25
+     - 62.6, 36.4
+     - 110.8, 182.6
+   * - 2 x W 2, L 0.18
+     - 52.6, 77.2
+     - 131.1, 184.3
+   * - 2 x W 2, L 0.36
+     - 29.8, 58.1
+     - 140.9, 149.2
+   * - 2 x W 2, L 0.5
+     - 18.2, 47.5
+     - 137.2, 138.6
+   * - 2 x W 2, L 1
+     - -7.7, 15.8
+     - 124.3, 108.0
+   * - W 2, L 1
+     - 7.5, -51.5
+     - 62.7, 120.6
+
+SP and M2 share about 110 mV at the crossing. A longer switch spends it on its Vdsat, a wider one on a lower Vgs, so every size that keeps SP at 50 mV on mismatch samples and M2 out of triode cuts the sigma of ``q`` by a quarter at most (W 2, L 0.25, whose M2 keeps 11 mV at the crossing, or 2 x W 1.5, L 0.25, where S rises by up to a fifth with two fingers). That is a sigma near 0.00008 at ss_cold, and the larger gate costs 2 to 7 uW of gate charge at tt (W 2, L 1 cost 27 uW) against a power that is already 2.005 mW. It was not taken.
+
+**A gate line beside M2.** SP's strip is the only one next to M2, so its gate line alone reaches the unit's own ``mid`` and ``vbc``. With L 1 the extraction gave 15 aF from ``gp`` to the unit's ``mid`` and 43 aF to ``vbc`` against none and 2.5 aF from ``gn``, and ``q`` on nominal devices went from -0.0000055 to -0.0000573 LSB at tt: a gate edge that kicks the unit's own ``mid`` or ``com`` returns the charge through the switch that turns on, a term of one sign like the threshold's. A grounded tap strip along the row in a 1.5 um gap between M2 and SP cut them to 4.8 and 4.5 aF and ``q`` to -0.0000011 LSB. The committed drawing (L 0.18) has 3.7 aF from ``gp`` to ``mid``, so the strip is not needed there, but a longer switch needs it.
+
+**The driver carries a term as large as the switches'.** On the committed circuit the sixteen draws of seed 7 give a sigma of 0.000127 LSB at tt (95% bound 0.000183, ``make dynamic-seeds``) and 0.000175 at ss_cold (bound 0.000251), against 0.000091 and 0.000104 predicted from the switches. Each draw's switch thresholds were read back as ``delvto`` from an operating point of the same deck (the same netlist draws the same numbers), and S times the mean over units of Vt(SN) - Vt(SP) accounts for a sigma of 0.000089 at tt and 0.000102 at ss_cold (correlation 0.83 and 0.74 with the measured ``q``); the remainder is 0.000073 and 0.000121. On tt sample 70007 (``q`` -0.000246), gate offsets that cancel each unit's drawn switch difference left -0.000152, the driver's mismatch removed (``.param mismatch_factor=0`` inside ``unit_driver``) left -0.000099, and both together -0.000006, the nominal value: the two terms add, and nothing else contributes. (R24's sample, whose ``q`` fell to 0.000020 without the switches' mismatch, had a small driver part by chance.) A 10 mV offset on one device's gate in all drivers gives its sensitivity:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device (W/L)
+     - threshold sigma (mV)
+     - S at tt, ss_cold (1e-6 LSB/mV)
+     - sigma of q from the pair at tt, ss_cold
+   * - XM21, XM24 pull-downs (0.42/0.15)
+     - 55.4
+     - 4.26, 6.72
+     - 0.000059, 0.000093
+   * - XM9, XM10 slave pass gates (0.6/0.15)
+     - 35.3
+     - 3.93, 4.88
+     - 0.000035, 0.000043
+   * - XM12, XM14 slave hold PMOS (0.42/0.15)
+     - 23.3
+     - 2.16, 6.28
+     - 0.000013, 0.000037
+   * - XM7, XM26, XM11, XM13 (and XM3, XM4, XM8)
+     - 24 to 55
+     - 0.6 or less (tt)
+     - under 0.000005 each (tt)
+   * - XM19, XM20, XM23 (pull-ups and header), XM27
+     -
+     - 0.2 or less
+     - under 0.000001
+
+These add to 0.000070 at tt and 0.000109 at ss_cold. The pull-ups do not matter because the gate's high level is the rail whatever their strength; the devices that set when a gate falls do, because a shift of one edge of one switch is a one-sided error, half of which is a term of one sign. The kit gives the minimum devices large threshold spreads (its mismatch factors grow as 0.056/(W L)), so area helps much: XM21 and XM24 at W 0.84, L 0.3 keep their strength and the crossing (1.39 against 1.41 V on a driver alone at tt) with 12.4 mV of sigma, and add 0.6 uW of latch power and 0.2 uW of gate power per driver toggling every cycle, and 14 ps of delay at tt.
+
+With XM21 and XM24 at W 0.84, L 0.3 and nothing else changed, the core transients of the same sixteen draws (each draw's own deck, rerun by hand with the driver replaced) gave a sigma of 0.000103 at tt (bound 0.000148, from 0.000127) and 0.000138 at ss_cold (bound 0.000198, from 0.000175), with one draw of sixteen outside 0.0002 at ss_cold against five. W 0.6, L 0.22 would cost a third of the power for about half the gain. The change was not made: it raises supply power at tt by an estimated 15 to 20 uW on the function stream (latch power for the larger gates), against a power that is held at 2.00 mW and reads 2.005 mW, and the budget would still be missed by the switches alone.
+
+**What would meet the budget.** Both terms must fall. The switch term (0.000104 at ss_cold) needs the product of ``com``'s effective capacitance and the pair's threshold sigma to fall 2.3 times for the acceptance (0.000045 measured on sixteen draws), 1.6 times for the budget itself and six times for the goal, and the driver term (0.000109 at ss_cold) about as much. For the switch term the remedies lie outside the switch and its drive: room at the hot, low-supply crossing for a larger switch (a lower gate level there, which the gate-level network sets, together with M2's Vdsat and ``vbc``), less capacitance on ``com`` (M2's drain and overlap, the ``com`` column), or a ``com`` held at one level in both states, for example a per-unit loop that sets the on gate's level from ``com`` (a feedback block, which needs its stability row first). For the driver term, larger falling-edge devices (XM21, XM24 above, and the slave latch's XM9, XM10, XM12, XM14), paid for in latch and clock power. Constant switching does not help (R30), and nor does a faster edge.

@@ -29,6 +29,12 @@ XM2D com vbc mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=
 * Narrow switches hold com low enough that SP stays saturated at full scale with
 * ff devices, 1.71 V, 85 C and high resistors. A switch in triode there hangs com
 * on outp, which took settling to 5.25 ns.
+* They also set the spread of the switching term: the two states of a unit
+* leave com 0.86 of the pair's threshold difference apart, and each edge moves
+* that charge on com (about 18 fF) through the switch that turns on, whatever
+* the gate slope. A longer or wider pair would cut the spread, but it takes the
+* room that SP and M2 share at that crossing (design notes, Switch pair and gate
+* drive for the mismatch term).
 XSP outp gp com vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN outn gn com vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * SC matches them, so that com sits where it does in use while a unit is measured
