@@ -469,3 +469,12 @@ These add to 0.000070 at tt and 0.000109 at ss_cold. The pull-ups do not matter 
 With XM21 and XM24 at W 0.84, L 0.3 and nothing else changed, the core transients of the same sixteen draws (each draw's own deck, rerun by hand with the driver replaced) gave a sigma of 0.000103 at tt (bound 0.000148, from 0.000127) and 0.000138 at ss_cold (bound 0.000198, from 0.000175), with one draw of sixteen outside 0.0002 at ss_cold against five. W 0.6, L 0.22 would cost a third of the power for about half the gain. The change was not made: it raises supply power at tt by an estimated 15 to 20 uW on the function stream (latch power for the larger gates), against a power that is held at 2.00 mW and reads 2.005 mW, and the budget would still be missed by the switches alone.
 
 **What would meet the budget.** Both terms must fall. The switch term (0.000104 at ss_cold) needs the product of ``com``'s effective capacitance and the pair's threshold sigma to fall 2.3 times for the acceptance (0.000045 measured on sixteen draws), 1.6 times for the budget itself and six times for the goal, and the driver term (0.000109 at ss_cold) about as much. For the switch term the remedies lie outside the switch and its drive: room at the hot, low-supply crossing for a larger switch (a lower gate level there, which the gate-level network sets, together with M2's Vdsat and ``vbc``), less capacitance on ``com`` (M2's drain and overlap, the ``com`` column), or a ``com`` held at one level in both states, for example a per-unit loop that sets the on gate's level from ``com`` (a feedback block, which needs its stability row first). For the driver term, larger falling-edge devices (XM21, XM24 above, and the slave latch's XM9, XM10, XM12, XM14), paid for in latch and clock power. Constant switching does not help (R30), and nor does a faster edge.
+
+Spread of the switching term with the capped gate level
+-------------------------------------------------------
+
+The capped gate level changed the drivers, and with them the driver part of the switching term. A first record of sixteen draws of seed 7 (``make dynamic-seeds``), taken while the level's 2 uA feed device sat inside ``bias_mirror``, gave a sigma of ``q`` of 0.000092 LSB at tt and 0.000134 at ss_cold, against 0.000127 and 0.000175 on the first gate levels, and a worst ``sndr`` of 74.62 and 72.61 dB. Those were other arrays, as the next paragraph explains. With the feed moved, the same sixteen arrays as before the change gave 0.000136 at tt and 0.000180 at ss_cold, with a worst ``sndr`` of 73.39 and 71.60 dB, so the capped level leaves the spread where it was, and the first record's drop was the spread of sixteen draws. The budget of 0.000065 LSB is missed at both corners.
+
+**A device added ahead of the array draws every sample anew.** ngspice draws each device's mismatch in the order in which the netlist expands, and ``bias_mirror`` comes before the array in ``virel_core``. With the feed device in the mirror, every sample of every row therefore held a different array, and CI's ss_cold sample 3 gave ``q`` = -0.000281 LSB and ``sndr`` 71.79 dB, below the specification's 72 dB, while the sixteen-draw record above had improved. The feed device now sits in the drivers' bias branch, which takes the mirror's PMOS gate line (``pgate``) as its port, so the mirror and the array keep their devices and the samples hold the same arrays as before the change. The twelve ``model`` runs of CI's samples then gave ``q`` from -0.000146 to 0.000125 LSB and ``sndr`` from 75.99 to 79.68 dB (``signoff sim``, extracted array, other blocks schematic), against 0.000002 to 0.000245 LSB and 72.65 dB before. The spread, not these four draws, is what the record judges.
+
+**Pull-downs of W 0.84, L 0.3.** The drivers' falling-edge devices XM21 and XM24 carry as much of the term as the switches (Switch pair and gate drive for the mismatch term). At W 0.84, L 0.3 on the capped gate level, settling at ss_cold rose from 3.23 to 4.83 ns (``signoff sim``, nominal devices), because the longer device is weak when cold, and the change was not taken.
