@@ -478,3 +478,19 @@ The capped gate level changed the drivers, and with them the driver part of the 
 **A device added ahead of the array draws every sample anew.** ngspice draws each device's mismatch in the order in which the netlist expands, and ``bias_mirror`` comes before the array in ``virel_core``. With the feed device in the mirror, every sample of every row therefore held a different array, and CI's ss_cold sample 3 gave ``q`` = -0.000281 LSB and ``sndr`` 71.79 dB, below the specification's 72 dB, while the sixteen-draw record above had improved. The feed device now sits in the drivers' bias branch, which takes the mirror's PMOS gate line (``pgate``) as its port, so the mirror and the array keep their devices and the samples hold the same arrays as before the change. The twelve ``model`` runs of CI's samples then gave ``q`` from -0.000146 to 0.000125 LSB and ``sndr`` from 75.99 to 79.68 dB (``signoff sim``, extracted array, other blocks schematic), against 0.000002 to 0.000245 LSB and 72.65 dB before. The spread, not these four draws, is what the record judges.
 
 **Pull-downs of W 0.84, L 0.3.** The drivers' falling-edge devices XM21 and XM24 carry as much of the term as the switches (Switch pair and gate drive for the mismatch term). At W 0.84, L 0.3 on the capped gate level, settling at ss_cold rose from 3.23 to 4.83 ns (``signoff sim``, nominal devices), because the longer device is weak when cold, and the change was not taken.
+
+Two sizes between that and the committed W 0.42, L 0.15 were run the same way (``settling`` bench, ``signoff sim``, nominal devices, schematic drivers, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - XM21, XM24
+     - settling at tt, ss_cold, hot_low_supply_ff (ns)
+   * - W 0.42, L 0.15 (committed)
+     - 2.84, 3.23, 4.30
+   * - W 0.6, L 0.22
+     - not run, 4.78, 4.62
+   * - W 0.84, L 0.22
+     - 2.90, 4.44, 5.01
+
+The weaker device lets the falling gate trail and costs settling when cold, and the stronger one lowers the crossing of ``gp`` and ``gn`` and misses 5 ns at the hot, low-supply crossing, where the switches are nearest triode. So the committed size is the only one of the four that keeps a margin at both corners, and the pull-downs are not a lever while the switch's room at the crossing stays as it is. Neither size was run on the sixteen draws.
