@@ -139,12 +139,26 @@ The table below gives the worst figure of every row at each corner, from one who
 Power
 -----
 
-At tt with a -6 dBFS stream at 100 MS/s, the analog core draws 2.00 mW (``function`` bench, extracted array, CI run of commit 3a70025), and the sequencer draws 2.7 uW with both of its clocks gated (the stock flow's power report at tt), so the macro draws 2.00 mW against the 3.5 mW limit. About 0.35 mW of it is the switch-gate levels of the 33 drivers, whose diode loads draw more current where the thresholds are low. The same stream draws 1.55 mW at ss_cold, 2.68 mW at hot_low_supply_ff and 4.52 mW at ff_hot, where the limit does not apply. The comparator and the trim DAC are off outside a trim. During a trim the sequencer draws 1.99 mW at the tool's default activity.
+With a -6 dBFS stream at 100 MS/s the analog core draws the power below (``function`` bench, extracted array, CI run of commit 042829a). The sequencer adds 2.7 uW with both of its clocks gated (the stock flow's power report at tt), so the macro draws 1.93 mW at tt against the 3.5 mW limit. Each driver's switch-gate level is a resistor from ``vdda`` into a current sink that copies one capped bias branch, so the level follows the switch threshold while its current stays near 4 uA at tt and 15 uA at ff_hot. The comparator and the trim DAC are off outside a trim. During a trim the sequencer draws 1.99 mW at the tool's default activity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - hot_low_supply_ff
+   * - Supply power (mW)
+     - 1.93
+     - 1.55
+     - 2.83
+     - 2.48
 
 Dynamic error
 -------------
 
-The output delivers to the band the average of each clock period, so each unit that changes state can add an error area to its period. The part of that area that keeps its sign whichever way the unit switches is ``q`` for each unit that changes state. Under data-weighted averaging the count of such units is an even function of the signal, so ``q`` folds into the band as a second harmonic. The ``model`` bench measures ``q`` on a transient of the whole core and adds it to every output sample of its loop, and the ``function`` bench fits it from its own stream. The figures come from the CI run of commit 3a70025, on the extracted array.
+The output delivers to the band the average of each clock period, so each unit that changes state can add an error area to its period. The part of that area that keeps its sign whichever way the unit switches is ``q`` for each unit that changes state. Under data-weighted averaging the count of such units is an even function of the signal, so ``q`` folds into the band as a second harmonic. The ``model`` bench measures ``q`` on a transient of the whole core and adds it to every output sample of its loop, and the ``function`` bench fits it from its own stream. The figures come from the CI run of commit 042829a, on the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -155,19 +169,19 @@ The output delivers to the band the average of each clock period, so each unit t
      - ff_hot
      - hot_low_supply_ff
    * - ``q``, pattern transient, four mismatch samples (LSB)
-     - 0.000044 to 0.000220
-     - 0.000121 to 0.000245
-     - 0.000002 to 0.000196
+     - -0.000097 to 0.000106
+     - -0.000146 to 0.000125
+     - -0.000057 to 0.000109
      -
    * - ``q``, fitted to the function stream, nominal devices (LSB)
-     - -0.000027
-     - -0.000033
-     - -0.000169
-     - -0.000198
+     - -0.0000087
+     - -0.0000085
+     - -0.0000219
+     - 0.0000321
    * - Model SNDR with ``q``, worst of both arrays and both tones (dB)
-     - 73.2
-     - 72.7
-     - 73.5
+     - 76.87
+     - 75.99
+     - 76.02
      -
    * - Model SNDR without ``q``, own array, tone near 0.35 of the band (dB)
      - 79.2 to 79.5
@@ -175,12 +189,33 @@ The output delivers to the band the average of each clock period, so each unit t
      - 78.0 to 78.4
      -
 
-On nominal devices ``q`` is near zero at tt. Device mismatch brings a positive ``q`` on most samples, and the two worst samples exceed the 0.0002 LSB that the Virel architecture (Dynamic error) budgets, which costs them about 6 dB of SNDR against the same array without the term.
+With nominal devices ``q`` is a few millionths of an LSB, and device mismatch sets it, through the threshold difference of each unit's switch pair and through the drivers' falling-edge devices. Its spread over sixteen more mismatch draws (``make dynamic-seeds``, commit 042829a, model on the extracted array) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range of ``q`` (LSB)
+     - Sigma of ``q`` (LSB)
+     - 95% upper bound of the sigma (LSB)
+     - Worst model SNDR (dB)
+   * - tt
+     - -0.000220 to 0.000192
+     - 0.000136
+     - 0.000196
+     - 73.39 dB
+   * - ss_cold
+     - -0.000289 to 0.000274
+     - 0.000180
+     - 0.000259
+     - 71.60 dB
+
+Two draws of the sixteen gave a model SNDR under the specification's 72 dB at ss_cold (71.60 and 71.98 dB). The sigma does not yet meet the 0.000065 LSB that the design budgets. The switching term also changes with the output level, by about -0.00008 LSB for each LSB above mid-scale at tt, because the switch whose drain sits higher has the lower threshold. The model does not carry that term yet. With it, on nominal devices, the model gives 72.3, 73.0 and 69.9 dB at tt, ss_cold and ff_hot for the tone near 0.1 of the band (a scratch run of the model), so expect less than the table above for a tone low in the band.
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` from the tt runs of the sign-off run named above. They show the model's output spectrum for the stressed array with and without the nine-vote table, the untrimmed static INL of the transistors against the model for the sample and for the stressed case, the full-scale steps of the ``settling`` bench, the trim table against the unit errors measured in the same calibration run, and the layout of the unit array. The spectrum comes from the model, the layout picture from the GDS, and the other plots from transistor runs with the extracted array.
+The plots are drawn by ``make plots`` from the sign-off run named above, commit 042829a. They show the model's output spectrum of the sample that sets the SNDR row (ss_cold sample 3, with and without the switching term), which is the one plot that is not from tt, the untrimmed static INL of the transistors against the model for the sample and for the stressed case, the full-scale steps of the ``settling`` bench, the trim table against the unit errors measured in the same calibration run, and the layout of the unit array. The spectrum comes from the model, the layout picture from the GDS, and the other plots from transistor runs with the extracted array.
 
 .. image:: spectrum_worst.png
 

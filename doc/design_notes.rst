@@ -256,6 +256,8 @@ Attempts that did not work (``signoff sim``, extracted array, unless stated):
 
 **CPU time of the calibration run.** One calibration run at tt took 943 and 936 CPU-seconds of transient analysis before the change (``signoff sim`` of the ``calibration`` bench, two samples at once) and 865 and 867 CPU-seconds after it, on the same machine, where the entry error was 0.369% at worst (0.421% before) and every code was used, with the same 104,000 to 105,000 Newton iterations and 26,500 time points. Both figures are over the 600 s of the Virel architecture (Budgets, CI time). The run's time points are set by the clock: in a cycle of the trim, each clock edge costs about 15 time points, because every breakpoint of the clock source cuts the step to a few ps and ngspice doubles it back to 2 ns. On a 2.3 us part of the run with both circuits at once, the new network saved 4% of the time at the same iteration count. Gear integration took 25% more time points, clock edges of 0.3 ns in place of 0.1 ns saved 2%, and ``xtrtol`` of 14 in place of 7 saved 10% of the time points and 6% of the iterations, which was not taken because it loosens the truncation error that the trim's readings rest on.
 
+A clock source without breakpoints was tried next, a behavioural source of ``0.5 vdd (1 + tanh(44 sin(2 pi 100 MHz (t - t0))))``, whose edges match the 0.1 ns ramps of the pulse. On the first 1.5 us of the trim at tt (copies of one run's deck stopped early, ngspice alone on one thread, two at once) it took 4,276 time points and 130 CPU-seconds of the last transient segment against 6,922 and 159 with the pulse, because the iterations per point rose from 3.9 to 5.3. Without breakpoints the step can also stride across a whole clock period, so 10 ns steps appeared between edges, and the co-simulation reported a time reversal at 2.245 us. It was not kept.
+
 Residual of the function stream
 -------------------------------
 

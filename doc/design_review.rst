@@ -130,12 +130,12 @@ The Virel architecture was reviewed against the Virel specification before desig
    * - R24
      - On sixteen mismatch draws at tt the switching term ran from -0.000246 to +0.000144 LSB (sigma 0.000127), and one draw missed the 0.0002 bound. Removing the mismatch of the 66 output switches alone took CI's tt sample 2 from 0.000221 to 0.000020 LSB: each unit turns onto its switch of higher threshold late and off it early, and the array's term is the mean of 32 random terms.
      - serious
-     - Not met yet. A series source of 10 mV in every ``gp`` line showed that the term is the charge of ``com`` (about 18 fF), whose level differs between the two states of a unit by 0.86 of the pair's threshold difference and passes through the switch that turns on in either direction. The slope at the crossing does not enter (pull-downs twice as strong left the sensitivity at 3.88e-5 against 3.85e-5 LSB a mV). A larger pair lowers the spread, but SP and M2 share about 110 mV at the hot, low-supply crossing, and W 2, L 1, drawn and extracted, gave 4.17 ns of settling at ss_cold and 8.59 ns at the crossing. The switches are unchanged, and the remedies left are room at the crossing and less capacitance on ``com`` (design notes, Switch pair and gate drive for the mismatch term).
+     - Not met yet. A series source of 10 mV in every ``gp`` line showed that the term is the charge of ``com`` (about 18 fF), whose level differs between the two states of a unit by 0.86 of the pair's threshold difference and passes through the switch that turns on in either direction. The slope at the crossing does not enter (pull-downs twice as strong left the sensitivity at 3.88e-5 against 3.85e-5 LSB a mV). A larger pair lowers the spread, but SP and M2 share about 110 mV at the hot, low-supply crossing, and W 2, L 1, drawn and extracted, gave 4.17 ns of settling at ss_cold and 8.59 ns at the crossing. The drivers' falling-edge devices add a term of the same size, and larger pull-downs cost settling at ss_cold or at the crossing. The switches and drivers are unchanged, and the remedies left are room at the crossing and less capacitance on ``com`` (design notes, Switch pair and gate drive for the mismatch term). The spread stands in ``signoff/pending`` as ``switching_term_spread``.
      - ``transition_error`` on every CI sample, and ``make dynamic-seeds``, which runs the ``model`` bench on sixteen draws of seed 7 at tt and at ss_cold and prints the range and sigma of the term with the 95% upper bound of the sigma and the worst ``sndr``. The README records it before and after the change.
    * - R25
      - CI took 35 to 36.5 minutes against the 30 it aims at. The array configuration ran before the macro's and spent about 12 minutes on a 32-point DC sweep of the resistive extraction for ``unit_profile``.
      - serious
-     - ``make test`` runs both configurations at once, and ``unit_profile`` reads every unit's current at one operating point, across the first Rs segment of each unit, which is the same device in every unit (29 CPU-s at tt against about 12 CPU-minutes, 0.0168% against the sweep's 0.0167%). The row now runs at all three corners.
+     - ``make test`` runs both configurations at once, and ``unit_profile`` reads every unit's current at one operating point, across the first Rs segment of each unit, which is the same device in every unit (29 CPU-s at tt against about 12 CPU-minutes, 0.0168% against the sweep's 0.0167%). The row now runs at all three corners. CI still took 34.8 minutes and 247.2 CPU-minutes in the run of commit 042829a, half of it the six calibration runs, so ``ci_cpu_time`` stays in ``signoff/pending``.
      - The README's ledger of CI runs, with the wall and CPU time that ``.ci/run`` prints.
    * - R26
      - Each driver's gate level was a resistor into three LVT diodes, whose current grows as thresholds fall: the 33 networks drew 0.35 mW at tt and 3.05 mW at ff_hot, where the macro drew 4.52 mW.
@@ -160,12 +160,12 @@ The Virel architecture was reviewed against the Virel specification before desig
    * - R30
      - Constant switching does not reduce the mismatch term, because a handover between two switches on one output moves no charge, and it folds noise from half the clock rate into the band.
      - serious
-     - Not used. The switch area and the slope at the crossing are the levers.
+     - Not used. The switch area and the drivers' falling-edge devices are the levers, and the slope at the crossing proved not to be one (R24).
      - ``make dynamic-seeds``.
    * - R31
      - The CPU budget had no remedy for the calibration run (14.4 to 15.2 CPU-minutes against 10), and drawn blocks will add their extraction to every bench.
      - serious
-     - The capped gate level saved about 8% of a calibration run (865 and 867 CPU-seconds at tt against 943 and 936). Each clock edge of the trim costs about 15 time points, so the clock, not the network, sets the run's cost. The array's profile now costs one operating point.
+     - The capped gate level saved about 8% of a calibration run (865 and 867 CPU-seconds at tt against 943 and 936). Each clock edge of the trim costs about 15 time points, so the clock, not the network, sets the run's cost. The array's profile now costs one operating point. A clock source without breakpoints cut the trim's time points by 38% and its CPU time by 18% only, and made the co-simulation report a time reversal, so it was not kept.
      - The README's CPU ledger, and ``calibration_cpu_time`` and ``ci_cpu_time`` in ``signoff/pending`` while they are over budget.
    * - R32
      - The sigma budget named no corner and no sampling error. Sixteen draws fix a sigma to about ±18%, and the slope at the crossing is least at ss_cold, where CI's worst ``sndr`` fell.
