@@ -203,12 +203,12 @@ With nominal devices ``q`` is a few millionths of an LSB, and device mismatch se
      - -0.000220 to 0.000192
      - 0.000136
      - 0.000196
-     - 73.39 dB
+     - 73.39
    * - ss_cold
      - -0.000289 to 0.000274
      - 0.000180
      - 0.000259
-     - 71.60 dB
+     - 71.60
 
 Two draws of the sixteen gave a model SNDR under the specification's 72 dB at ss_cold (71.60 and 71.98 dB). The sigma does not yet meet the 0.000065 LSB that the design budgets. The switching term also changes with the output level, by about -0.00008 LSB for each LSB above mid-scale at tt, because the switch whose drain sits higher has the lower threshold. The model does not carry that term yet. With it, on nominal devices, the model gives 72.3, 73.0 and 69.9 dB at tt, ss_cold and ff_hot for the tone near 0.1 of the band (a scratch run of the model), so expect less than the table above for a tone low in the band.
 
