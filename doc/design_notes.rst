@@ -300,7 +300,7 @@ The figures in this section are from the ``function`` bench on nominal devices (
 
 The model does not carry the term yet, because with it the ``sndr`` row would be missed at ff_hot on nominal devices. Its remedy lies in the output switches and their drive, not in the bias mirror.
 
-**Stronger pull-ups do not reduce it.** With the gate drive's pull-ups doubled (XM20 and XM23 at W 6, the header XM19 at W 12) the crossing of ``gp`` and ``gn`` at tt rose from 1.44 to 1.58 V (``driver`` bench) and the slope at the crossing with it, and the level term read -7.5e-5 LSB at tt and -9.8e-5 at ff_hot against -7.8e-5 and -1.02e-4 (``function`` bench, ``signoff sim``, nominal devices). Settling moved from 3.23 to 3.46 ns at ss_cold and from 4.30 to 4.16 ns at the crossing, and power at tt rose by 36 uW. So the term does not come from the timing of the crossing. It behaves like the mismatch term, with the drain-induced shift of the on switch's threshold in place of the pair's threshold difference, so its levers are the charge of ``com`` and the switches' drain sensitivity. The change was not kept.
+**Stronger pull-ups do not reduce it.** With the gate drive's pull-ups doubled (XM20 and XM23 at W 6, the header XM19 at W 12) the crossing of ``gp`` and ``gn`` at tt rose from 1.44 to 1.58 V (``driver`` bench), and the level term read -7.5e-5 LSB at tt and -9.8e-5 at ff_hot against -7.8e-5 and -1.02e-4 (``function`` bench, ``signoff sim``, nominal devices). Settling moved from 3.23 to 3.46 ns at ss_cold and from 4.30 to 4.16 ns at the crossing, and power at tt rose by 36 uW. So neither the crossing's level nor the pull-ups' strength sets the term. It behaves like the mismatch term, with the drain-induced shift of the on switch's threshold in place of the pair's threshold difference, so its levers are the charge of ``com`` and the switches' drain sensitivity. The change was not kept.
 
 **A static bow read as a switching term.** At ff_hot and hot_low_supply_ff the fit against the codes gave -0.000169 and -0.000198 LSB, while the pattern transient of the ``model`` bench on nominal devices gives -0.000014 and -0.000003 LSB there. The settled samples alone, fitted with a line in code and the switch count, already gave -0.000142 and -0.000200 LSB. Their static bow (0.0026 and 0.0036 LSB) is an even function of the signal like the switch count, so the fit against the codes took it for switching. The fit now takes the settled samples of the period and of the one before in place of the code and the previous code, which carries the static transfer whatever its shape, and gives -0.000029 and -0.000003 LSB (trtol 7).
 
