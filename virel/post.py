@@ -83,7 +83,8 @@ def _stream(time, differential, codes, selects):
     switches = dynamic.switch_counts(selects)[recorded - 1]
     fit = dynamic.stream_fit(averages, settled, previous_settled, codes[recorded], codes[recorded - 1], switches)
     fit["band_share"] = dynamic.band_share(fit["residuals"], model.OSR)
-    return recorded, edges, bounds, settled, averages, points, fit
+    return {"recorded": recorded, "bounds": bounds, "points": points, "averages": averages, "settled": settled,
+            "previous_settled": previous_settled, "switches": switches, "fit": fit}
 
 
 def _stream_figures(fit):
@@ -99,11 +100,12 @@ def function(folder):
     (vdd,) = measure.read_figures(_log(folder), ["supply_v"])
     time, outp, outn, supply_a, supply_d = measure.read_columns(folder / "function.dat", 4)
     codes, selects = dynamic.read_stream(STREAM)
-    recorded, edges, bounds, settled, _, points, fit = _stream(time, outn - outp, codes, selects)
+    run = _stream(time, outn - outp, codes, selects)
+    bounds = run["bounds"]
     window = (time >= bounds[0]) & (time <= bounds[-1])
     current = -np.trapezoid((supply_a + supply_d)[window], time[window]) / (time[window][-1] - time[window][0])
-    return {"code_error_lsb": measure.code_error_lsb(codes[recorded], settled), "power_mw": 1e3 * vdd * current,
-            **_stream_figures(fit), "period_points_min": int(points.min())}
+    return {"code_error_lsb": measure.code_error_lsb(codes[run["recorded"]], run["settled"]),
+            "power_mw": 1e3 * vdd * current, **_stream_figures(run["fit"]), "period_points_min": int(run["points"].min())}
 
 
 def stream_residual(folder):
@@ -112,23 +114,22 @@ def stream_residual(folder):
     names = [name for name, _ in STREAM_PROBES]
     time, outp, outn, *probes = measure.read_columns(folder / "stream_residual.dat", 2 + len(names))
     codes, selects = dynamic.read_stream(LONG_STREAM)
-    recorded, _, bounds, _, averages, _, fit = _stream(time, outn - outp, codes, selects)
-    figures = _stream_figures(fit)
+    run = _stream(time, outn - outp, codes, selects)
+    recorded, switches = run["recorded"], run["switches"]
+    figures = _stream_figures(run["fit"])
     figures["stream_samples"] = recorded.size
 
     # Refit without the level term
-    recorded_settled, previous_settled = _settled(time, outn - outp, recorded)
-    switches = dynamic.switch_counts(selects)[recorded - 1]
     level = switches * (codes[recorded - 1] - dynamic.HALF)
-    plain = dynamic.stream_fit(averages, recorded_settled, previous_settled, codes[recorded], codes[recorded - 1],
-                               switches, level=False)["residuals"]
+    plain = dynamic.stream_fit(run["averages"], run["settled"], run["previous_settled"], codes[recorded],
+                               codes[recorded - 1], switches, level=False)["residuals"]
     figures["plain_residual_lsb"] = float(np.sqrt(np.mean(plain ** 2)))
     figures["plain_residual_band"] = dynamic.band_share(plain, model.OSR)
     figures["level_correlation"] = float(np.corrcoef(plain, level)[0, 1])
 
     # Follow each probe over the periods
     for name, values in zip(names, probes):
-        means = dynamic.period_averages(time, values, bounds)
+        means = dynamic.period_averages(time, values, run["bounds"])
         figures[f"{name}_swing_mv"] = 1e3 * float(np.ptp(means))
         figures[f"{name}_correlation"] = float(np.corrcoef(plain, means)[0, 1])
     return figures
