@@ -1,13 +1,12 @@
 """Datasheet plots from a signoff run."""
 
 import argparse
-import csv
 import json
 from pathlib import Path
 
 import numpy as np
 
-from . import dynamic, inl, measure, model, post
+from . import dynamic, inl, measure, model, post, seeds
 
 RUNS = Path("build/signoff/virel/spec")
 
@@ -68,14 +67,11 @@ def trim_table(runs, out):
 def worst_run(runs, bench, row):
     """Where a row of the run took its worst value (a row with a lower bound), the value, and the run folder."""
     table = runs / "values.csv"
-    if not table.is_file():
-        raise measure.MeasureError(f"{table} is missing")
-    with open(table, newline="") as handle:
-        values = [(record["where"], float(record["value"])) for record in csv.DictReader(handle)
-                  if record["row"] == row]
+    values = seeds.read_rows(table, (row,))[row]
     if not values:
         raise measure.MeasureError(f"{table} has no values of {row}")
-    where, value = min(values, key=lambda item: item[1])
+    where = min(values, key=values.get)
+    value = values[where]
     folder = runs / bench / where.replace(" ", "_")
     if not folder.is_dir():
         raise measure.MeasureError(f"no run folder {folder} for {row} at {where}")
