@@ -92,7 +92,7 @@ Ports
      - one-cycle pulse that starts a trim
    * - cal_votes
      - input
-     - static, 0 decides each bit on one comparison, 1 on the majority of nine
+     - static, 0 decides each bit on one comparison, 1 on the majority of nine. A production trim uses nine votes, because the noise of one comparison (0.079% of a unit current at tt, 0.104% at ff_hot) can put an entry near a threshold in the wrong code
    * - cal_busy
      - output
      - high from ``cal_start`` until the last table bit
@@ -210,12 +210,12 @@ With nominal devices ``q`` is a few millionths of an LSB, and device mismatch se
      - 0.000259
      - 71.60
 
-Two draws of the sixteen gave a model SNDR under the specification's 72 dB at ss_cold (71.60 and 71.98 dB). The sigma does not yet meet the 0.000065 LSB that the design budgets. The switching term also changes with the output level, by about -0.00008 LSB for each LSB above mid-scale at tt, because the switch whose drain sits higher has the lower threshold. The model does not carry that term yet. With it, on nominal devices, the model gives 72.3, 73.0 and 69.9 dB at tt, ss_cold and ff_hot for the tone near 0.1 of the band (a scratch run of the model), so expect less than the table above for a tone low in the band.
+Two draws of the sixteen gave a model SNDR under the specification's 72 dB at ss_cold (71.60 and 71.98 dB). The sigma does not yet meet the 0.000065 LSB that the design budgets. The switching term also changes with the output level, by about -0.00008 LSB for each LSB above mid-scale at tt, because the switch whose drain sits higher has the lower threshold. The model does not carry that term yet. With it, on nominal devices, the model gives 72.3, 73.0 and 69.9 dB at tt, ss_cold and ff_hot for the tone near 0.1 of the band (a scratch run of the model), so expect less than the table above for a tone low in the band. The specification's SNDR row is therefore not met: it misses 72 dB at ff_hot (69.9 dB), and it fails at hot_low_supply_ff, where the level term is 2.5 times that at tt and the model is not run.
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` from the sign-off run named above, commit 042829a. They show the model's output spectrum of the sample that sets the SNDR row (ss_cold sample 3, with and without the switching term), which is the one plot that is not from tt, the untrimmed static INL of the transistors against the model for the sample and for the stressed case, the full-scale steps of the ``settling`` bench, the trim table against the unit errors measured in the same calibration run, and the layout of the unit array. The spectrum comes from the model, the layout picture from the GDS, and the other plots from transistor runs with the extracted array.
+The plots are drawn by ``make plots`` from the sign-off run named above, commit 042829a. They show the model's output spectrum of the sample that sets the SNDR row (ss_cold sample 3, with and without the switching term), which is the one plot that is not from tt, the untrimmed static INL of the transistors against the model for the sample and for the stressed case, the full-scale steps of the ``settling`` bench, the trim table against the unit errors measured in the same calibration run (sixteen units placed two to each code), and the layout of the unit array. The spectrum comes from the model, the layout picture from the GDS, and the other plots from transistor runs with the extracted array.
 
 .. image:: spectrum_worst.png
 

@@ -58,3 +58,12 @@ def test_missing_values_fail(tmp_path):
     config = tmp_path / "limits.toml"
     config.write_text(LIMITS)
     assert results.main(["--run", "test", "--out", str(tmp_path / "r.rst"), f"{config}={tmp_path / 'no.csv'}"]) == 1
+
+
+def test_row_note_follows_its_row(tmp_path):
+    out = tmp_path / "results.rst"
+    values = ["sndr,tt sample 1,80.1,dB,extracted", "noise,tt,20.5,uV,extracted"]
+    assert results.main(["--run", "test", "--out", str(out), _write(tmp_path, values)]) == 0
+    text = out.read_text()
+    assert "   * - Model SNDR, without the level term of the switching term\n" in text
+    assert "   * - Output noise\n" in text

@@ -21,6 +21,12 @@ SOURCES = {
     "unit_profile": "extracted array alone, with wire resistance",
 }
 DEFAULT_SOURCE = "extracted array, other blocks schematic"
+# conditions of a row that its locked wording leaves out
+ROW_NOTES = {
+    "trim_error": "sixteen units placed two to each code",
+    "sndr": "without the level term of the switching term",
+    "sndr_stretch": "without the level term of the switching term",
+}
 
 
 def rows_of(config):
@@ -79,7 +85,8 @@ def table(configs, run):
                 raise MeasureError(f"{row['name']}: corners {sorted(unknown)} have no column")
             bench = row["figure"].split(".")[0]
             cells = [f"{found[corner]:.4g}" if corner in found else "" for corner in corners]
-            lines += [f"   * - {row['about']}", f"     - {limit_text(row)}"]
+            about = ", ".join(filter(None, [row["about"], ROW_NOTES.get(row["name"])]))
+            lines += [f"   * - {about}", f"     - {limit_text(row)}"]
             lines += [f"     - {cell}".rstrip() for cell in cells]
             lines += [f"     - {SOURCES.get(bench, DEFAULT_SOURCE)}"]
     return "\n".join(lines) + "\n"

@@ -26,7 +26,7 @@ Every figure below was made by `.ci/run` (`signoff run` on both configurations a
 | Row | Limit | tt | ss_cold | ff_hot | hot_low_supply_ff | Status |
 |---|---|---|---|---|---|---|
 | Unit-current sigma before trim (`array_dc`, 10 samples) | ≤ 1 % | 0.259 % | | | | met |
-| Trim entry error after trim (`calibration`, 2 samples) | ≤ 0.5 % | 0.383 % | 0.361 % | 0.376 % | | met |
+| Trim entry error after trim, sixteen units placed two to each code (`calibration`, 2 samples) | ≤ 0.5 % | 0.383 % | 0.361 % | 0.376 % | | met |
 | Trim codes never used, 16 units placed two to each code (`calibration`, 2 samples) | 0 | 0 | 0 | 0 | | met |
 | Settling to 0.1% after a full-scale step (`settling`, and own row `settling_crossing`) | ≤ 5 ns | 2.84 ns | 3.23 ns | 2.72 ns | 4.30 ns | met |
 | Output noise, 10 kHz to 6.25 MHz, .noise estimate (`noise`) | ≤ 30 uV | 22.2 uV | 20.8 uV | 22.6 uV | 25.3 uV | met |
@@ -37,7 +37,7 @@ Every figure below was made by `.ci/run` (`signoff run` on both configurations a
 | Supply power at every corner, same stream (`function`, own row `power_corners`) | ≤ 3.0 mW | 1.93 mW | 1.55 mW | 2.83 mW | 2.48 mW | met |
 | Output error per switching unit, fitted to the function stream (`function`, own row `stream_transition`) | ±0.0002 LSB | -0.0000087 | -0.0000085 | -0.0000219 | 0.0000321 | met |
 | Output error per switching unit, pattern transient of the core (`model`, own row `transition_error`, 4 samples) | ±0.0002 LSB | 0.000106 | -0.000146 | 0.000109 | | met |
-| Model SNDR at -6 dBFS with DWA, the nine-vote table and the switching term, two tones (`model`, 4 samples), and its stretch row | ≥ 72 dB, ≥ 75 dB | 76.87 dB | 75.99 dB | 76.02 dB | | met, stretch met |
+| Model SNDR at -6 dBFS with DWA, the nine-vote table and the switching term, two tones (`model`, 4 samples), and its stretch row | ≥ 72 dB, ≥ 75 dB | 76.87 dB | 75.99 dB | 76.02 dB | | not met |
 | Model INL against a DC sweep of the transistors (`inl`, 3 samples) | ≤ 0.1 LSB | 0.00055 | 0.00067 | 0.00061 | | met |
 | Comparator noise per comparison, .noise estimate (`decision_noise`, own row) | ≤ 0.07 % | 0.079 % | 0.059 % | 0.104 % | | open |
 | Wrong decisions one trim step from a threshold (`comparator`, own row) | 0 | 0 | 0 | 0 | | met |
@@ -50,7 +50,7 @@ Every figure below was made by `.ci/run` (`signoff run` on both configurations a
 | Worst setup slack, ss_100C_1v60 and ff_n40C_1v95 with a 5% derate (`flow`) | ≥ 0 ns | 2.227 ns | | | | met |
 | Worst hold slack, same corners (`flow`) | ≥ 0 ns | 0.286 ns | | | | met |
 
-The model's SNDR leaves out the level term of the switching term (Dynamic error below), which `signoff/pending` lists as `stream_level_term`. The planted faults were all caught in the same run: the short cal sink of the trim DAC by `trim_thresholds`, the broken majority vote of the sequencer by `logic_bench`, the outp load drawn at the sense resistors' width by `inl_agreement`, and the unit drain drawn onto `outp` by LVS of the array.
+The model's SNDR figures leave out the level term of the switching term (Dynamic error below), which `signoff/pending` lists as `stream_level_term`. The specification's SNDR row is therefore not met: with the level term it misses 72 dB at ff_hot (69.9 dB), and it fails at hot_low_supply_ff, where the level term is 2.5 times that at tt and the model is not run. The planted faults were all caught in the same run: the short cal sink of the trim DAC by `trim_thresholds`, the broken majority vote of the sequencer by `logic_bench`, the outp load drawn at the sense resistors' width by `inl_agreement`, and the unit drain drawn onto `outp` by LVS of the array.
 
 ### Dynamic error
 
