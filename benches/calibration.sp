@@ -8,6 +8,7 @@
 * unit 1's source. The comparator search then clocks the latch with unit 0 at
 * code 4 while the control steps the search probe.
 .param votes=0
+.param stress=1
 .param force={vdd/1k}
 .param begin=20n
 .param window=40n
@@ -30,6 +31,7 @@
 .csparam step_time_s={step_time}
 .csparam search_s={search}
 .csparam walk_s={shift+200n}
+.csparam stress_on={stress}
 
 * Clock: rising edges every 10 ns from 20 ns after the sizing runs. Two
 * edges before them load the drivers with d low. They come from a current
@@ -103,6 +105,25 @@ IFT2 0 t2 PWL(0 0 {begin+3*window} 0 {begin+3*window+0.1n} {force} {start} {forc
 
 * latch clock for the comparator search, one decision at the end of each step
 IFCMP 0 cmp_clk PULSE(0 {force} {search+step_time-5n} 0.1n 0.1n 4.9n {step_time} {steps})
+
+* Break the time step at 0.3, 0.5, 0.7 and 0.9 ns after each latch clock edge.
+* The charge tolerance does not hold the latch's few-fF nodes, so the step
+* grew across the regeneration and inputs of a few mV came out either way at
+* the fast corners. The trim's first comparison edge is 23 cycles after the
+* cal_start edge, and with nine votes every cycle of the trim gets the breaks.
+.param first_compare={start+260n}
+.param bit_time={(4+8*votes)*10n}
+.param unit_time={(16+24*votes)*10n}
+VBRKS brks 0 PULSE(0 1m {search+step_time-5n+0.3n} 0.2n 0.2n 0.2n {step_time} {steps})
+RBRKS brks 0 1G
+VBRK0 brk0 0 PULSE(0 1m {first_compare+0.3n} 0.2n 0.2n 0.2n {unit_time} 32)
+RBRK0 brk0 0 1G
+VBRK1 brk1 0 PULSE(0 1m {first_compare+bit_time+0.3n} 0.2n 0.2n 0.2n {unit_time} 32)
+RBRK1 brk1 0 1G
+VBRK2 brk2 0 PULSE(0 1m {first_compare+2*bit_time+0.3n} 0.2n 0.2n 0.2n {unit_time} 32)
+RBRK2 brk2 0 1G
+VBRKV brkv 0 PULSE(0 1m {votes > 0 ? first_compare+0.3n : 1} 0.2n 0.2n 0.2n 10n {32*40})
+RBRKV brkv 0 1G
 
 * Probe sinks on the cal bus: near balance at each code, a step for the
 * scale at code 4, the expected fall of unit 1 in the gain window, and the
@@ -295,25 +316,31 @@ print comparator_probe_a comparator_range_a >> sizing.txt
 alter isearch dc = 0
 
 * Size the stressed units from the runs above, then trim. A failed sizing
-* leaves fewer words than three for each unit.
+* leaves fewer words than three for each unit. With stress=0 the array is
+* trimmed as drawn, and the sizing is still read to check the sense path.
 setcs project = "$ROOT"
 set sizing = ( `python3 -c "import sys; sys.path.insert(0, sys.argv[1]); from virel import post; sys.exit(post.main(sys.argv[2:]))" $project calibration_stress --dir .` )
 if $#sizing ne 48
   echo "Error: the stressed units could not be sized: $sizing"
 end
-let position = 3
-foreach unit 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31
-  alter ierr$unit dc = $sizing[$&position]
-  let position = position + 3
+if stress_on gt 0
+  let position = 3
+  foreach unit 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31
+    alter ierr$unit dc = $sizing[$&position]
+    let position = position + 3
+  end
+  echo "progress: stressed units sized, trim starts"
+else
+  echo "progress: array as drawn, trim starts"
 end
-echo "progress: stressed units sized, trim starts"
 resume
 
 let walk_start_s = walk_s
 let walk_slot_s = 20n
 let bias_start_v = v(xcore.vbn)[0]
 let supply_v = v(vdda)[0]
-print logic_threshold_v walk_start_s walk_slot_s bias_start_v supply_v
+let stress_flag = stress_on
+print logic_threshold_v walk_start_s walk_slot_s bias_start_v supply_v stress_flag
 wrdata table.dat v(clk) v(table_data) v(table_valid) v(outp) v(vdda)
 rusage totiter traniter tranpoints trantime elapsed
 .endc

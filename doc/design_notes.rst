@@ -141,6 +141,21 @@ No size met 4.5 ns and kept the first cut's margins at ss_cold, because ``com`` 
 
 **A cal switch unlike the output switches.** With SC left at W 4, L 0.15 beside the narrowed SP and SN, a unit parked on ``cal`` sat at another ``com`` level than in use, and ``trim_error`` at tt, sample 1 rose to 0.523%. Unit 18 (+0.06%) lies on a code threshold and flipped from code 4 to 3, which moved the table mean by 0.023% and took unit 29 past 0.5%. SC now matches SP and SN, which restores the earlier decisions. The ``cal`` bus is about 37 fF lighter for it, which widens the sense band and raises the decision noise by about 1.5%.
 
+**Wrong latch decisions in the trim of an array as drawn.** The calibration bench stresses sixteen units into the middle of their codes, so no unit sat near a threshold there. With no unit stressed, at the fast, hot, low-supply crossing, the trim missed 0.5% on the second CI sample (0.566%, against 0.414% on the first; ``signoff sim`` of the ``calibration`` bench with ``stress=0``, extracted array). Unit 7 at -0.027% of the array mean took code 4 while units up to +0.175% took code 3.
+
+The sense path was not the cause. Its static readings of the sixteen odd units in the sizing windows agreed with the walk on ``outp`` within 0.006% and 0.014% sigma on the two samples. A copy of the second sample's run, stopped after unit 12 with the sense nodes saved, showed that the latch had decided 1 at -9.8 mV on its input and 0 at -1.6 mV, with a steady input in both cases. With ``reltol`` 1e-4 the same copy decided every comparison in order of its input. The sense path and latch alone, decided every 40 ns with the bench's solver settings, gave decisions that did not follow the input over ±3 mV at the crossing and over the whole ±2.9 mV tested at ff_hot, and followed it within one 2 nA step (0.4 to 0.5 mV) at tt and ss_cold. The latch's inner nodes carry a few fF, far below what the charge tolerance (``chgtol``, 1e-14 C) holds, so the time step grew across the regeneration and the waveform jumped sides between two points.
+
+Four fixes were tried on that copy, and on the latch alone:
+
+- ``reltol`` 1e-4 decided correctly, at about 1.9 times the run time.
+- ``chgtol`` 1e-15 decided correctly, at 1.42 times the time points, and 1e-16 at 2.0 times.
+- A latch with a W 4 input pair and a W 1 tail decided correctly at the crossing but not at ff_hot on the latch alone (a band of ±8 nA at the sense input), and the cause was not in the circuit, so the latch was left as it was.
+- A chain of XSPICE buffers that raised events after each latch clock edge left the decisions as they were, because events on nets with no analog load do not bound the step.
+
+The bench now breaks the time step at 0.3, 0.5, 0.7 and 0.9 ns after every latch clock edge of the search and the trim, with pulse sources timed from the sequencer's schedule. On the latch alone, two to sixty-one breaks after each edge gave the decisions of ``reltol`` 1e-4 at ff_hot and at the crossing. On the copy it gave the same decisions as ``reltol`` 1e-4 with 5.6% more time points, and the same CPU time within 5% when both ran at once. The whole run at the crossing, with no unit stressed, now gives 0.392% and 0.403% on the two samples, with 4.7% more time points and the same Newton iterations within 0.6%. Its CPU time read 37% higher than before, but the two runs were made hours apart on this machine, whose speed varies by that much (the same copy took 276 s and 444 s of transient analysis at two times). Every code follows the units' own order except two units 0.004% apart. The project's row ``trim_error_drawn`` holds this case.
+
+The units' quantization alone does not reach 0.5% on this array. Placing the two codes' threshold anywhere between -0.05% and +0.275% of the array mean gives a worst entry error of 0.369% to 0.427% for the second sample's unit errors, because units sit on both sides of the threshold whenever it lies within a sigma of the mean.
+
 Layout of the array
 -------------------
 

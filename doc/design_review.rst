@@ -172,3 +172,8 @@ The Virel architecture was reviewed against the Virel specification before desig
      - serious
      - The budget is a sigma of 0.000065 LSB at the worse of tt and ss_cold, accepted when the 95% upper bound of the estimate meets it.
      - ``make dynamic-seeds`` at tt and ss_cold, whose summary prints the bound from the chi-square distribution (1.44 times the sigma for sixteen draws).
+   * - R33
+     - With no unit stressed, the trim at the fast, hot, low-supply crossing put units 0.2% from a threshold in the wrong code (0.566%).
+     - serious
+     - Step breaks through each latch regeneration in the calibration bench.
+     - Own row ``trim_error_drawn``.

@@ -290,3 +290,41 @@ def test_post_calibration_rejects_false_operating_point(tmp_path):
     (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
     with pytest.raises(measure.MeasureError, match="false operating point"):
         post.calibration(tmp_path)
+
+
+def _calibration_folder(tmp_path, stress_flag):
+    """A calibration run folder with a known table, known unit levels on the walk and a sizing record."""
+    codes = [4] * 30 + [3, 5]
+    time, clock, data, valid = _table_waves(codes)
+    levels = np.full(32, 0.02)
+    levels[30], levels[31] = 0.02 * (1 - 0.0075), 0.02 * (1 + 0.0075)
+    slot = 20e-9
+    unit = np.clip(np.floor(time / slot).astype(int), 0, 31)
+    vdda = np.full(time.size, 1.8)
+    outp = vdda - levels[unit]
+    columns = [clock, data, valid, outp, vdda]
+    rows = ["  ".join(f"{instant:.9e} {column[index]:.9e}" for column in columns) for index, instant in enumerate(time)]
+    (tmp_path / "table.dat").write_text("\n".join(rows) + "\n")
+    figures = {"logic_threshold_v": 0.9, "walk_start_s": 0.0, "walk_slot_s": slot, "bias_start_v": 1.1,
+               "supply_v": 1.8}
+    if stress_flag is not None:
+        figures["stress_flag"] = stress_flag
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    (tmp_path / "sizing.txt").write_text(_sizing_text()[0])
+    return tmp_path
+
+
+@pytest.mark.parametrize("stress_flag", [0, 1])
+def test_post_calibration_stress_figures_follow_the_run(tmp_path, stress_flag):
+    figures = post.calibration(_calibration_folder(tmp_path, stress_flag))
+    # Units 30 and 31 sit one step either side and carry their codes, so every entry matches its unit
+    assert figures["trim_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["unit_error_pct_31"] == pytest.approx(0.75, abs=1e-6)
+    assert figures["codes_missing"] == 5
+    assert ("stress_current_na_1" in figures) == bool(stress_flag)
+    assert "comparator_shift_na" in figures
+
+
+def test_post_calibration_without_stress_flag_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="stress_flag"):
+        post.calibration(_calibration_folder(tmp_path, None))

@@ -208,14 +208,19 @@ def trim_table(folder):
 def calibration(folder):
     """Table read from table_data against each unit's settled level on outp, taken in the same run."""
     codes, levels = trim_table(folder)
+    stressed, = measure.read_figures(_log(folder), ["stress_flag"])
     figures = {"trim_error_pct": measure.trim_error_pct(codes, levels), "codes_missing": measure.codes_missing(codes)}
     for unit, code in enumerate(codes):
         figures[f"trim_code_{unit}"] = code
+    for unit, error in enumerate(100 * (levels / levels.mean() - 1)):
+        figures[f"unit_error_pct_{unit}"] = error
 
-    # Record how the stressed units were placed
+    # Record the sense path, and how the stressed units were placed
     sizing = _sizing(folder)
     figures["stress_gain"] = sizing["gain"]
     figures["comparator_shift_na"] = 1e9 * sizing["shift"]
+    if not stressed:
+        return figures
     figures["stress_codes_moved"] = sum(codes[unit] != code for unit, code in zip(STRESSED_UNITS, sizing["codes"]))
     for unit, current in zip(STRESSED_UNITS, sizing["currents"]):
         figures[f"stress_current_na_{unit}"] = 1e9 * current
