@@ -215,7 +215,7 @@ Two draws of the sixteen gave a model SNDR under the specification's 72 dB at ss
 Plots
 -----
 
-The plots are drawn by ``make plots`` from the sign-off run named above, commit 042829a. They show the model's output spectrum of the sample that sets the SNDR row (ss_cold sample 3, with and without the switching term), which is the one plot that is not from tt, the untrimmed static INL of the transistors against the model for the sample and for the stressed case, the full-scale steps of the ``settling`` bench, the trim table against the unit errors measured in the same calibration run (sixteen units placed two to each code), and the layout of the unit array. The spectrum comes from the model, the layout picture from the GDS, and the other plots from transistor runs with the extracted array.
+The plots are drawn by ``make plots`` from the sign-off run of commit 042829a. They show the model's output spectrum of the sample that sets the SNDR row (ss_cold sample 3, with and without the switching term), which is the one plot that is not from tt, the untrimmed static INL of the transistors against the model for the sample and for the stressed case, the full-scale steps of the ``settling`` bench, the trim table against the unit errors measured in the same calibration run (sixteen units placed two to each code), and the layout of the unit array. The spectrum comes from the model, the layout picture from the GDS, and the other plots from transistor runs with the extracted array.
 
 .. image:: spectrum_worst.png
 

@@ -21,12 +21,13 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, sized from th
 
 ## Results
 
-Every figure below was made by `.ci/run` (`signoff run` on both configurations at once) in a fresh clone of commit 042829a on this 8-core machine, unless a paragraph names another run. The run ended in `SIGNOFF PASS` for the array configuration and `SIGNOFF OPEN` for `signoff/virel.toml`, where `decision_noise` is the only row that failed, and it is listed in `signoff/pending`. Wherever a transistor bench contains the unit array, it simulates its extracted layout (Magic, capacitance only), and the other blocks are schematics. The array configuration extracts the array with wire resistance. The model's figures are computed from block runs of the extracted array at the same corner and sample. The worst value over the samples is given where a row has samples. The corner `hot_low_supply_ff` is ff devices, 1.71 V, 85 C with high resistors. Rows marked open stand in `signoff/pending`. The datasheet's table, written by `make datasheet` from the same run, gives every row with its source.
+Every figure below was made by `.ci/run` (`signoff run` on both configurations at once) in a fresh clone of commit a66b00e on this 8-core machine, unless a paragraph names another run. Every row's figure is the same, to the digits given, as in the run of commit 042829a, except the trim entry error at ss_cold and ff_hot. The calibration bench's time step changed in between. The run ended in `SIGNOFF PASS` for the array configuration and `SIGNOFF OPEN` for `signoff/virel.toml`, where `decision_noise` is the only row that failed, and it is listed in `signoff/pending`. Wherever a transistor bench contains the unit array, it simulates its extracted layout (Magic, capacitance only), and the other blocks are schematics. The array configuration extracts the array with wire resistance. The model's figures are computed from block runs of the extracted array at the same corner and sample. The worst value over the samples is given where a row has samples. The corner `hot_low_supply_ff` is ff devices, 1.71 V, 85 C with high resistors. Rows marked open stand in `signoff/pending`. The datasheet's table, written by `make datasheet` from the same run, gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | hot_low_supply_ff | Status |
 |---|---|---|---|---|---|---|
 | Unit-current sigma before trim (`array_dc`, 10 samples) | ≤ 1 % | 0.259 % | | | | met |
-| Trim entry error after trim, sixteen units placed two to each code (`calibration`, 2 samples) | ≤ 0.5 % | 0.383 % | 0.361 % | 0.376 % | | met |
+| Trim entry error after trim, sixteen units placed two to each code (`calibration`, 2 samples) | ≤ 0.5 % | 0.383 % | 0.371 % | 0.381 % | | met |
+| Trim entry error after trim, no unit stressed (`calibration`, own row `trim_error_drawn`, 2 samples) | ≤ 0.5 % | | | | 0.403 % | met |
 | Trim codes never used, 16 units placed two to each code (`calibration`, 2 samples) | 0 | 0 | 0 | 0 | | met |
 | Settling to 0.1% after a full-scale step (`settling`, and own row `settling_crossing`) | ≤ 5 ns | 2.84 ns | 3.23 ns | 2.72 ns | 4.30 ns | met |
 | Output noise, 10 kHz to 6.25 MHz, .noise estimate (`noise`) | ≤ 30 uV | 22.2 uV | 20.8 uV | 22.6 uV | 25.3 uV | met |
@@ -50,7 +51,7 @@ Every figure below was made by `.ci/run` (`signoff run` on both configurations a
 | Worst setup slack, ss_100C_1v60 and ff_n40C_1v95 with a 5% derate (`flow`) | ≥ 0 ns | 2.227 ns | | | | met |
 | Worst hold slack, same corners (`flow`) | ≥ 0 ns | 0.286 ns | | | | met |
 
-The model's SNDR figures leave out the level term of the switching term (Dynamic error below), which `signoff/pending` lists as `stream_level_term`. The specification's SNDR row is therefore not met: with the level term it misses 72 dB at ff_hot (69.9 dB), and it fails at hot_low_supply_ff, where the level term is 2.5 times that at tt and the model is not run. The planted faults were all caught in the same run: the short cal sink of the trim DAC by `trim_thresholds`, the broken majority vote of the sequencer by `logic_bench`, the outp load drawn at the sense resistors' width by `inl_agreement`, and the unit drain drawn onto `outp` by LVS of the array.
+The model's SNDR figures leave out the level term of the switching term (Dynamic error below), which `signoff/pending` lists as `stream_level_term`. The specification's SNDR row is therefore not met: with the level term it misses 72 dB at ff_hot (69.9 dB), and it fails at hot_low_supply_ff, where the level term is 2.5 times that at tt and the model is not run. The calibration bench runs in two ways. At tt, ss_cold and ff_hot, with sixteen units driven into the middle of their codes, it shows every code in use (`trim_error`, `trim_codes`). With no unit stressed, at `hot_low_supply_ff`, where the latch regenerates fastest, it shows units that lie near a threshold (`trim_error_drawn`). The bench breaks its time step four times in the first nanosecond after every latch clock edge. Without the breaks the solver stepped across the regeneration there and decided inputs of a few mV either way, which gave 0.566 % on the second sample (design notes, Wrong latch decisions in the trim of an array as drawn). The planted faults were all caught in the same run: the short cal sink of the trim DAC by `trim_thresholds`, the broken majority vote of the sequencer by `logic_bench`, the outp load drawn at the sense resistors' width by `inl_agreement`, and the unit drain drawn onto `outp` by LVS of the array.
 
 ### Dynamic error
 
@@ -122,31 +123,32 @@ The stock flow placed 792 cells (162 flip-flops and two of the kit's clock-gatin
 
 ### CPU time
 
-The whole of `.ci/run` took 34.8 minutes of wall time (2,086 s) and 247.2 CPU-minutes (14,832 s of user and system time) in the run of commit 042829a on this 8-core machine, with nothing else running. That is over both the 30 minutes that CI aims at and the 120 CPU-minutes of the Virel architecture (Budgets, CI time), so `ci_cpu_time` stands in `signoff/pending`. At the same CPU time a machine of two cores would need about 124 minutes, just over two hours. The same runs took less CPU time by hand with fewer simulations at once (a function run at tt 222 CPU-seconds against 420 s of wall time in CI, and two calibration runs at tt 1,085 and 1,092 CPU-seconds of transient analysis, with two to eight other simulations beside them), so on two cores the figure would likely be lower, but CI was not run on two cores.
+The whole of `.ci/run` took 49.3 minutes of wall time (2,955 s) and 276.3 CPU-minutes (16,579 s of user and system time) in the run of commit a66b00e on this 8-core machine, with nothing else running. That is over both the 30 minutes that CI aims at and the 120 CPU-minutes of the Virel architecture (Budgets, CI time), so `ci_cpu_time` stands in `signoff/pending`. At the same CPU time a machine of two cores would need about 138 minutes, over two hours. CI was not run on two cores. The same simulations take less CPU time by hand with fewer of them at once (a function run at tt took 222 CPU-seconds by hand against 453 to 464 s of wall time a run in CI), so the figure on two cores may be lower.
 
-Both configurations run at once, eight simulations for `signoff/virel.toml` and two for the array. The ledger of the run gives each bench's runs. The wall time of a run is the span of its run folder's files, from the deck to the last output, and for the calibration and model benches the CPU time that ngspice reported is given too.
+Both configurations run at once, eight simulations for `signoff/virel.toml` and two for the array. The ledger of the run gives each bench's runs. The wall time of a run is the span of its run folder's files, from the deck to the last output, and for the calibration bench the CPU time that ngspice reported is given too.
 
 | Bench (configuration) | Runs | Wall time a run (s) | CPU time a run (s) |
 |---|---|---|---|
-| `calibration` | 6 | 1,486 to 1,729 | 1,245 to 1,293 of transient analysis |
-| `model` | 12 | 201 to 241 | 132 to 164 of the pattern transient |
-| `function` | 4 | 420 to 442 | |
-| `settling` | 4 | 217 to 228 | |
-| `flow` | 1 | 240 | |
-| `driver` | 3 | 92 to 100 | |
-| `comparator` | 3 | 63 to 74 | |
-| `inl` | 9 | 41 to 61 | |
-| `noise` | 4 | 44 to 51 | |
-| `array_dc` | 10 | 15 to 60 | |
-| `decision_noise` | 3 | 6 to 9 | |
-| `headroom` | 4 | 4 to 9 | |
+| `calibration`, sixteen units stressed | 6 | 1,242 to 1,359 | 1,231 to 1,346 of transient analysis |
+| `calibration`, no unit stressed (`hot_low_supply_ff`) | 2 | 1,081 and 1,083 | 1,071 and 1,074 of transient analysis |
+| `model` | 12 | 179 to 246 | |
+| `function` | 4 | 453 to 464 | |
+| `settling` | 4 | 214 to 231 | |
+| `flow` | 1 | 214 | |
+| `driver` | 3 | 86 to 105 | |
+| `comparator` | 3 | 55 to 57 | |
+| `inl` | 9 | 29 to 51 | |
+| `noise` | 4 | 40 to 49 | |
+| `array_dc` | 10 | 19 to 51 | |
+| `decision_noise` | 3 | 7 | |
+| `headroom` | 4 | 4 to 7 | |
 | `logic`, `reset` | 2 | under 1 | |
-| planted faults (`signoff/virel.toml`) | 3 | 194 for the three | |
-| `array_cap` (array) | 3 | 139 to 325 | |
-| `unit_profile` (array) | 3 | 60 to 69 | |
-| `gate_coupling`, DRC, LVS, extraction, planted fault (array) | 5 | 1 to 19 | |
+| planted faults (`signoff/virel.toml`) | 3 | 168 for the three | |
+| `array_cap` (array) | 3 | 105 to 269 | |
+| `unit_profile` (array) | 3 | 38 to 70 | |
+| `gate_coupling`, DRC, LVS, extraction, planted fault (array) | 5 | 0 to 24 | |
 
-The spec check of `signoff/virel.toml` took 1,880 s and its planted faults 194 s, and the array configuration's spec check took 501 s beside them. The calibration runs are half of all the CPU time, and the flow, which started last, ended the spec check 150 s after the last calibration run. The earlier runs took 186.8 and 175.4 CPU-minutes and 36.5 and 35.2 minutes (commits 3a70025 and 8f68c34, one configuration after the other, `unit_profile` as a DC sweep). The calibration bench's `minutes` stays at 40.
+The spec check of `signoff/virel.toml` took 2,775 s and its planted faults 168 s, and the array configuration's spec check took 415 s beside them. The eight calibration runs are 59 % of all the CPU time. signoff started the two runs with no unit stressed last, 1,685 s into the spec check, after the six stressed runs had ended, so they set its end at 2,770 s. The stressed runs took 1,245 to 1,293 CPU-seconds of transient analysis in the run of commit 042829a, with 2,086 s and 247.2 CPU-minutes for the whole of CI, and the earlier runs took 186.8 and 175.4 CPU-minutes and 36.5 and 35.2 minutes (commits 3a70025 and 8f68c34, one configuration after the other, `unit_profile` as a DC sweep). The calibration bench's `minutes` stays at 40.
 
 ## Setting up and running
 
