@@ -51,7 +51,7 @@ Every figure below was made by `.ci/run` (`signoff run` on both configurations a
 | Worst setup slack, ss_100C_1v60 and ff_n40C_1v95 with a 5% derate (`flow`) | ≥ 0 ns | 2.227 ns | | | | met |
 | Worst hold slack, same corners (`flow`) | ≥ 0 ns | 0.286 ns | | | | met |
 
-The model's SNDR figures leave out the level term of the switching term (Dynamic error below), which `signoff/pending` lists as `stream_level_term`. The specification's SNDR row is therefore not met: with the level term it misses 72 dB at ff_hot (69.9 dB), and it fails at hot_low_supply_ff, where the level term is 2.5 times that at tt and the model is not run. The calibration bench runs in two ways. At tt, ss_cold and ff_hot, with sixteen units driven into the middle of their codes, it shows every code in use (`trim_error`, `trim_codes`). With no unit stressed, at `hot_low_supply_ff`, where the latch regenerates fastest, it shows units that lie near a threshold (`trim_error_drawn`). The bench breaks its time step four times in the first nanosecond after every latch clock edge. Without the breaks the solver stepped across the regeneration there and decided inputs of a few mV either way, which gave 0.566 % on the second sample (design notes, Wrong latch decisions in the trim of an array as drawn). The planted faults were all caught in the same run: the short cal sink of the trim DAC by `trim_thresholds`, the broken majority vote of the sequencer by `logic_bench`, the outp load drawn at the sense resistors' width by `inl_agreement`, and the unit drain drawn onto `outp` by LVS of the array.
+The model's SNDR figures leave out the level term of the switching term (Dynamic error below), which `signoff/pending` lists as `stream_level_term`. The specification's SNDR row is therefore not met: with the level term it misses 72 dB at ff_hot (69.9 dB), and it fails at hot_low_supply_ff, where the level term is 2.5 times that at tt and the model is not run. The calibration bench runs in two ways. At tt, ss_cold and ff_hot, with sixteen units driven into the middle of their codes, it shows every code in use (`trim_error`, `trim_codes`). With no unit stressed, at `hot_low_supply_ff`, it shows units that lie near a threshold (`trim_error_drawn`). The bench breaks its time step four times in the first nanosecond after every latch clock edge. Without the breaks the solver stepped across the regeneration there and decided inputs of a few mV either way, which gave 0.566 % on the second sample (design notes, Wrong latch decisions in the trim of an array as drawn). The planted faults were all caught in the same run: the short cal sink of the trim DAC by `trim_thresholds`, the broken majority vote of the sequencer by `logic_bench`, the outp load drawn at the sense resistors' width by `inl_agreement`, and the unit drain drawn onto `outp` by LVS of the array.
 
 ### Dynamic error
 
