@@ -119,6 +119,18 @@ def test_decode_table_short_table_fails():
         measure.decode_table(time, clock, data, valid, 0.9)
 
 
+# Unit errors
+def test_unit_errors_known_answer():
+    assert measure.unit_errors_pct([19.9, 20.1, 20.0]) == pytest.approx([-0.5, 0.5, 0.0], abs=1e-12)
+
+
+def test_unit_errors_reject_garbled_levels():
+    with pytest.raises(measure.MeasureError):
+        measure.unit_errors_pct([20.0, math.nan])
+    with pytest.raises(measure.MeasureError):
+        measure.unit_errors_pct([-1.0, 0.5])
+
+
 # Trim error
 def test_trim_error_known_offset():
     codes = [4] * 32

@@ -142,13 +142,21 @@ def table_entries_pct(codes):
     return np.array([(code - 3.5) * UNIT_STEP_PCT for code in codes])
 
 
+def unit_errors_pct(unit_levels):
+    """Each unit's error in percent of the array mean."""
+    levels = _finite(unit_levels, "unit levels")
+    if levels.mean() <= 0:
+        raise MeasureError("unit levels must have a positive mean")
+    return 100 * (levels / levels.mean() - 1)
+
+
 def trim_error_pct(codes, unit_levels):
     """Largest table entry error against the units' own errors, both relative to the array mean."""
     levels = _finite(unit_levels, "unit levels")
     if len(codes) != levels.size or levels.mean() <= 0:
         raise MeasureError("need one positive level for each trim code")
     entries = table_entries_pct(codes)
-    errors = 100 * (levels / levels.mean() - 1)
+    errors = unit_errors_pct(levels)
     return float(np.max(np.abs((entries - entries.mean()) - errors)))
 
 

@@ -52,7 +52,7 @@ def trim_table(runs, out):
     folder = _run(runs, "calibration")
     codes, levels = post.trim_table(folder)
     entries = measure.table_entries_pct(codes)
-    errors = 100 * (levels / levels.mean() - 1)
+    errors = measure.unit_errors_pct(levels)
     plt, figure, axes = _figure()
     units = np.arange(len(codes))
     axes.plot(units, errors, "o", markersize=4, label="unit error (walk)")

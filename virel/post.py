@@ -212,7 +212,7 @@ def calibration(folder):
     figures = {"trim_error_pct": measure.trim_error_pct(codes, levels), "codes_missing": measure.codes_missing(codes)}
     for unit, code in enumerate(codes):
         figures[f"trim_code_{unit}"] = code
-    for unit, error in enumerate(100 * (levels / levels.mean() - 1)):
+    for unit, error in enumerate(measure.unit_errors_pct(levels)):
         figures[f"unit_error_pct_{unit}"] = error
 
     # Record the sense path, and how the stressed units were placed
